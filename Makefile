@@ -1,3 +1,5 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON ?= /usr/bin/python3
 VENV := .venv
 PY := $(VENV)/bin/python
@@ -5,6 +7,7 @@ MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 MAIN_BENCHES := gain noise thd supply function
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCK_BENCHES := gm_fb_block rt_block bias_block gain loop powerup
 
 process_tt := tt
 temp_tt := 27
@@ -17,7 +20,7 @@ temp_ff_cold := -40
 process_ff_hot := ff
 temp_ff_hot := 125
 
-.PHONY: all venv tables sizing main check test signoff pending clean
+.PHONY: all venv tables sizing gds extracted main check test signoff pending crossings mismatch sweeps clean
 
 all: sizing main
 
@@ -45,15 +48,23 @@ tables: $(foreach corner,$(CORNERS),build/sizing/$(corner)/done)
 sizing: venv tables
 	$(PY) -m sizing.size --tables build/sizing
 
+# CORE LAYOUT AND ITS MERGED EXTRACTION
+gds: venv
+	$(PY) layout/core.py --out build/gds
+
+extracted: gds
+	signoff extract signoff/pga_core.toml pga_core
+	$(PY) layout/merge.py build/extracted/pga_core.spice build/merged/pga_core.spice
+
 # WHOLE AMPLIFIER AT TYPICAL
-main: venv
+main: extracted
 	@for bench in $(MAIN_BENCHES); do signoff sim signoff/pga.toml $$bench --corner tt || exit 1; done
 
 # CHECKS
 test: venv
 	$(PY) -m pytest -q tests
 
-signoff: venv
+signoff: extracted
 	mkdir -p build
 	@status=0; for config in $(CONFIGURATIONS); do \
 	    signoff run $$config | tee build/signoff-$$(basename $$config .toml).txt; \
@@ -65,6 +76,20 @@ pending:
 	@cat signoff/pending
 
 check: test signoff pending
+
+# SWEEPS OUTSIDE CI
+crossings: venv
+	mkdir -p build/sweeps
+	signoff sim sweeps/crossings.toml $(BLOCK_BENCHES) -j 2 --out build/sweeps/crossings | tee build/sweeps/crossings.txt
+
+mismatch: extracted
+	mkdir -p build/sweeps
+	signoff sim sweeps/mismatch.toml offset cmrr --corner tt --samples 300 -j 2 --out build/sweeps/mismatch_tt | tee build/sweeps/mismatch_tt.txt
+	signoff sim sweeps/mismatch.toml offset cmrr --corner ss_hot,ff_cold --samples 30 -j 2 --out build/sweeps/mismatch_corners | tee build/sweeps/mismatch_corners.txt
+	signoff sim sweeps/mismatch.toml gain --corner tt --samples 30 -j 2 --out build/sweeps/mismatch_gain | tee build/sweeps/mismatch_gain.txt
+
+sweeps: crossings mismatch
+	$(PY) doc/sweeps.py build/sweeps > doc/sweeps.md
 
 clean:
 	rm -rf build

@@ -29,7 +29,7 @@ Vrep rep 0 1.1
 
 * BLOCKS
 Xbias vddb 0 iref g4 g3 g2 g1 g0 vtail vbp vbn vcp vcn gain_bias
-Xgm vdd inp inn vtail fp fn rep gm_in
+Xgm vdd 0 inp inn vtail fp fn rep gm_in
 
 * BIAS LINE LOADS
 XTPU tpu vbp vdd vdd sg13_hv_pmos w=12u l=12u ng=1

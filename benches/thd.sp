@@ -18,8 +18,8 @@ alter @vsigp[sin] = [ 0 $&half_input 100 ]
 let minus_half = -half_input
 alter @vsign[sin] = [ 0 $&minus_half 100 ]
 
-* FOUR PERIODS, THE LAST TWO ANALYSED
-tran 2u 40m 0 4u
+* SETTLING, THEN ONE ANALYSED PERIOD
+tran 2u 12m 0 4u
 let difference = v(outp) - v(outn)
 wrdata thd_wave.txt difference
 .endc

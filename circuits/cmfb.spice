@@ -25,10 +25,4 @@ XREFN VCMC VOCM SOURCEN VSS sg13_hv_nmos w=4u l=8u ng=1     $ matched to XSENSEP
 XSENSELOAD DSENSE DSENSE VDD VDD sg13_hv_pmos w=24u l=12u ng=2  $ 2 PU diode at 5 uA, same Vsg as VCMC
 XMIRROR VCMC DSENSE VDD VDD sg13_hv_pmos w=12u l=12u ng=1       $ 1 PU, 2.5 uA
 XDIODE VCMC VCMC VDD VDD sg13_hv_pmos w=12u l=12u ng=1          $ 1 PU diode at 2.5 uA, 1:1 into each split load
-
-* WIRE LOADS
-XWSENSE DSENSE VSS cparasitic c=10f
-XWSP SOURCEP VSS cparasitic c=5f
-XWSN SOURCEN VSS cparasitic c=5f
-XWBIAS TAILBIAS VSS cparasitic c=10f
 .ends

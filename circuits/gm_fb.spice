@@ -26,11 +26,4 @@ XFTAIL SOURCE_CM VBP VDD VDD sg13_hv_pmos w=48u l=12u ng=4 $ 4 PU, 7.5 uA follow
 XFOL VSS VOCM SOURCE_CM SOURCE_CM sg13_hv_pmos w={unit_w*4} l={unit_l} ng={unit_ng*4} $ 4 units at the input devices' 1.875 uA a unit
 XREP TRIODE_GATE TRIODE_GATE SOURCE_CM SOURCE_CM sg13_hv_pmos w={2*triode_w} l={triode_l} ng=2 $ 2 of a half's 3 fingers, 0.56 V overdrive at 2.5 uA
 XSINK TRIODE_GATE VBN VSS VSS sg13_hv_nmos w=5u l=25u ng=1 $ 1 NU, 2.5 uA
-
-* WIRE LOADS
-XW1 SP VSS cparasitic c=20f
-XW2 SN VSS cparasitic c=20f
-XW3 MID VSS cparasitic c=5f
-XW4 TRIODE_GATE VSS cparasitic c=10f
-XW5 SOURCE_CM VSS cparasitic c=15f
 .ends

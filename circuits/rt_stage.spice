@@ -1,11 +1,11 @@
 .subckt rt_stage VDD VSS FP FN OUTP OUTN REP VCMC VBP VBN VCP VCN
 
 * FOLD SINKS
-XTRACKP FP REP VSS VSS sg13_hv_nmos w=40u l=25u ng=8    $ 8 NU mirroring 2x the replica, 20 uA at gm/ID 4
-XTRACKN FN REP VSS VSS sg13_hv_nmos w=40u l=25u ng=8    $ 8 NU mirroring 2x the replica, 20 uA at gm/ID 4
-XFIXEDP FP VBN VSS VSS sg13_hv_nmos w=27.5u l=25u ng=5  $ 5.5 NU, 13.75 uA; 1690 um2 of sink per side for flicker
-XFIXEDN FN VBN VSS VSS sg13_hv_nmos w=27.5u l=25u ng=5  $ 5.5 NU, 13.75 uA; 1690 um2 of sink per side for flicker
-XREPLICA REP REP VSS VSS sg13_hv_nmos w=20u l=25u ng=4  $ 4 NU diode for the 10 uA replica
+XTRACKP FP REP VSS VSS sg13_hv_nmos w=40u l=25u ng=4    $ 8 NU in 10 um fingers mirroring 2x the replica, 20 uA at gm/ID 4
+XTRACKN FN REP VSS VSS sg13_hv_nmos w=40u l=25u ng=4    $ 8 NU in 10 um fingers mirroring 2x the replica, 20 uA at gm/ID 4
+XFIXEDP FP VBN VSS VSS sg13_hv_nmos w=27.5u l=25u ng=4  $ 5.5 NU in 6.875 um fingers, 13.75 uA; 1690 um2 of sink per side for flicker
+XFIXEDN FN VBN VSS VSS sg13_hv_nmos w=27.5u l=25u ng=4  $ 5.5 NU in 6.875 um fingers, 13.75 uA; 1690 um2 of sink per side for flicker
+XREPLICA REP REP VSS VSS sg13_hv_nmos w=20u l=25u ng=2  $ 4 NU diode in the tracked sinks' 10 um fingers, for the 10 uA replica
 
 * CASCODES
 XCASCODEP OUTP VCN FP VSS sg13_hv_nmos w=20u l=1u ng=4  $ 4 NC at 10 uA, sets the fold node one Vgs below VCN
@@ -22,12 +22,4 @@ XLOADCASN OUTN VCP LOADN VDD sg13_hv_pmos w=40u l=1u ng=4 $ 4 PC at 10 uA
 * COMPENSATION
 XCCP OUTP OUTN cap_cmim w=31.57u l=31.57u  $ 1.5 pF half, top plate on OUTP
 XCCN OUTN OUTP cap_cmim w=31.57u l=31.57u  $ 1.5 pF half, top plate on OUTN
-
-* WIRE LOADS
-XWFP FP VSS cparasitic c=20f
-XWFN FN VSS cparasitic c=20f
-XWOUTP OUTP VSS cparasitic c=20f
-XWOUTN OUTN VSS cparasitic c=20f
-XWREP REP VSS cparasitic c=15f
-XWVCMC VCMC VSS cparasitic c=15f
 .ends

@@ -1,5 +1,6 @@
 import argparse
 import math
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -50,55 +51,89 @@ class Tables:
         return float(np.interp(-gm_id, -ratios, densities))
 
 
-# DESIGN DECISIONS
+# DEVICES AS BUILT
+
+SUFFIXES = {"f": "e-15", "p": "e-12", "n": "e-9", "u": "e-6", "m": "e-3", "k": "e3", "meg": "e6"}
+
+
+def evaluate(text, parameters):
+    """A SPICE value or brace expression, with .param names put in."""
+    expression = text.strip("{}'")
+    expression = re.sub(r"(?<![\w.])(\d+\.?\d*(?:e[-+]?\d+)?)(meg|[fpnumk])\b",
+                        lambda match: match[1] + SUFFIXES[match[2]], expression, flags=re.I)
+    return float(eval(expression, {"__builtins__": {}}, dict(parameters)))
+
+
+def built_devices(folder):
+    """W, L and ng of every sg13_hv device in the circuits, keyed by block and instance name."""
+    devices = {}
+    for path in sorted(Path(folder).glob("*.spice")):
+        parameters, block = {}, None
+        for line in path.read_text().splitlines():
+            words = line.split("$")[0].split()
+            if not words:
+                continue
+            if words[0].lower() == ".subckt":
+                block = words[1]
+            elif words[0].lower() == ".param":
+                for word in words[1:]:
+                    name, value = word.split("=", 1)
+                    parameters[name] = evaluate(value, parameters)
+            elif words[0].upper().startswith("X") and len(words) > 5 and words[5].startswith("sg13_hv_"):
+                values = dict(word.split("=", 1) for word in words[6:])
+                devices[block, words[0]] = {
+                    "kind": words[5][-4:], "width": evaluate(values["w"], parameters),
+                    "length": evaluate(values["l"], parameters), "fingers": round(evaluate(values.get("ng", "1"), parameters))}
+    return devices
+
 
 @dataclass
 class Device:
     block: str
     name: str
-    kind: str
-    length: float
     current: float
+    role: str
+    kind: str = ""
     width: float = 0.0
-    gm_id: float = 0.0
-    finger: float = 10e-6
-    role: str = ""
+    length: float = 0.0
+    fingers: int = 1
 
 
-def plan():
-    """One device decision a line: the plan's current for each device, its length, and either a
-    gm/ID target (width solved here) or the width of the unit geometry it copies."""
-    pu, nu, bu, pc, nc, fb_unit = 12e-6, 5e-6, 10e-6, 10e-6, 5e-6, 40e-6
-    return [
-        Device("gain_bias", "XREF", "pmos", 12e-6, 5e-6, width=2 * pu, role="reference"),
-        Device("gain_bias", "XNBN", "nmos", 25e-6, 2.5e-6, width=nu, role="reference"),
-        Device("gain_bias", "bank", "pmos", 10e-6, 10e-6, width=3 * bu, role="bank at code 31"),
-        Device("gm_in", "XTAIL", "pmos", 10e-6, 40e-6, width=12 * bu, role="tail"),
-        Device("gm_in", "XINP", "pmos", 0.8e-6, 20e-6, gm_id=24.3, role="pair"),
-        Device("gm_fb", "XTAILP", "pmos", 12e-6, 15e-6, width=6 * pu, role="tail"),
-        Device("gm_fb", "XSUBP", "pmos", 2.5e-6, 11.25e-6, width=6 * fb_unit, role="feedback"),
-        Device("gm_fb", "XMAINP", "pmos", 2.5e-6, 3.75e-6, width=2 * fb_unit, role="feedback"),
-        Device("gm_fb", "XFOL", "pmos", 2.5e-6, 7.5e-6, width=4 * fb_unit, role="follower"),
-        Device("rt_stage", "XTRACKP", "nmos", 25e-6, 20e-6, width=8 * nu, role="sink"),
-        Device("rt_stage", "XFIXEDP", "nmos", 25e-6, 13.75e-6, width=5.5 * nu, finger=5.5e-6, role="sink"),
-        Device("rt_stage", "XCASCODEP", "nmos", 1e-6, 10e-6, width=4 * nc, finger=nc, role="cascode"),
-        Device("rt_stage", "XLOADP", "pmos", 12e-6, 7.5e-6, width=3 * pu, finger=pu, role="load"),
-        Device("rt_stage", "XSPLITP", "pmos", 12e-6, 2.5e-6, width=pu, finger=pu, role="load"),
-        Device("rt_stage", "XLOADCASP", "pmos", 1e-6, 10e-6, width=4 * pc, role="cascode"),
-        Device("cmfb", "XSENSEP", "nmos", 8e-6, 2.5e-6, gm_id=6, role="pair"),
-        Device("cmfb", "XTAILP", "nmos", 12e-6, 5e-6, gm_id=12, role="tail"),
+def plan(folder):
+    """The listed devices with the plan's current for each, and their W, L and ng from the circuits."""
+    listed = [
+        Device("gain_bias", "XREF", 5e-6, "reference"),
+        Device("gain_bias", "XNBN", 2.5e-6, "reference"),
+        Device("gain_bias", "XBB", 10e-6, "bank at code 31"),
+        Device("gm_in", "XTAIL", 40e-6, "tail"),
+        Device("gm_in", "XINP", 20e-6, "pair"),
+        Device("gm_fb", "XTAILP", 15e-6, "tail"),
+        Device("gm_fb", "XSUBP", 11.25e-6, "feedback"),
+        Device("gm_fb", "XMAINP", 3.75e-6, "feedback"),
+        Device("gm_fb", "XFOL", 7.5e-6, "follower"),
+        Device("rt_stage", "XTRACKP", 20e-6, "sink"),
+        Device("rt_stage", "XFIXEDP", 13.75e-6, "sink"),
+        Device("rt_stage", "XCASCODEP", 10e-6, "cascode"),
+        Device("rt_stage", "XLOADP", 7.5e-6, "load"),
+        Device("rt_stage", "XSPLITP", 2.5e-6, "load"),
+        Device("rt_stage", "XLOADCASP", 10e-6, "cascode"),
+        Device("cmfb", "XSENSEP", 2.5e-6, "pair"),
+        Device("cmfb", "XTAILP", 5e-6, "tail"),
     ]
+    built = built_devices(folder)
+    for device in listed:
+        if (device.block, device.name) not in built:
+            raise SystemExit(f"{device.name} is not in circuits/{device.block}.spice")
+        for name, value in built[device.block, device.name].items():
+            setattr(device, name, value)
+    return listed
 
 
 def size(device, tables):
-    table = tables[device.kind]
-    if device.gm_id:
-        device.width = device.current / table.density_for(device.length, device.gm_id)
-    fingers = max(1, math.ceil(device.width / device.finger))
-    point = table.at(device.length, device.current / device.width)
+    point = tables[device.kind].at(device.length, device.current / device.width)
     scale = device.width / TABLE_WIDTH
     return {
-        "W um": device.width * 1e6, "L um": device.length * 1e6, "ng": fingers, "ID uA": device.current * 1e6,
+        "W um": device.width * 1e6, "L um": device.length * 1e6, "ng": device.fingers, "ID uA": device.current * 1e6,
         "gm/ID": point["gm"] / point["ids"], "gm uS": point["gm"] * scale * 1e6,
         "area um2": device.width * device.length * 1e12, "Vgs-Vth V": point["gate"] - point["vth"],
         "thermal pA/rtHz": math.sqrt(point["sid"] * scale) * 1e12,
@@ -118,35 +153,31 @@ def input_noise(rows):
     return math.sqrt(2 * power / (pair["gm uS"] * 1e-6) ** 2 + bridge)
 
 
-def span_db(tables, corner_tables):
-    pair = next(device for device in plan() if device.name == "XINP")
-    table = corner_tables["pmos"]
-    width = pair.current / tables["pmos"].density_for(pair.length, pair.gm_id)
-    top = table.at(pair.length, 20e-6 / width)
-    bottom = table.at(pair.length, 20e-6 * 3 / 34 / width)
+def span_db(pair, table):
+    top = table.at(pair.length, 20e-6 / pair.width)
+    bottom = table.at(pair.length, 20e-6 * 3 / 34 / pair.width)
     return 20 * math.log10(top["gm"] / bottom["gm"])
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Device sizes of the PGA from the gm/ID tables")
+    parser = argparse.ArgumentParser(description="Expected operating points of the PGA's devices as built")
     parser.add_argument("--tables", default="build/sizing")
+    parser.add_argument("--circuits", default="circuits")
     options = parser.parse_args(arguments)
-    every = {corner: {kind: Tables(options.tables, corner, kind) for kind in ("nmos", "pmos")} for corner in CORNERS}
-    for corner in ("tt", "ss_hot"):
-        print(f"\nSIZES AT {corner} (widths from tt)")
-        rows = {}
-        header = ["block", "device", "W um", "L um", "ng", "ID uA", "gm/ID", "gm uS", "area um2", "Vgs-Vth V",
-                  "thermal pA/rtHz", "flicker 1k pA/rtHz"]
-        print("".join(f"{name:>19}" for name in header))
-        for device in plan():
-            if corner != "tt":
-                device.width = size(device, every["tt"])["W um"] * 1e-6 if device.gm_id else device.width
-                device.gm_id = 0
-            rows[device.name] = size(device, every[corner])
-            print(f"{device.block:>19}{device.name:>19}" + "".join(f"{value:>19.3g}" for value in rows[device.name].values()))
-        print(f"expected input noise at 1 kHz, code 31: {input_noise(rows) * 1e9:.1f} nV/rtHz")
+    devices = plan(options.circuits)
+    header = ["block", "device", "W um", "L um", "ng", "ID uA", "gm/ID", "gm uS", "area um2", "Vgs-Vth V",
+              "thermal pA/rtHz", "flicker 1k pA/rtHz"]
     for corner in CORNERS:
-        print(f"expected gain span at {corner}: {span_db(every['tt'], every[corner]):.1f} dB")
+        tables = {kind: Tables(options.tables, corner, kind) for kind in ("nmos", "pmos")}
+        print(f"\nDEVICES AT {corner} (W, L and ng from {options.circuits}/)")
+        print("".join(f"{name:>19}" for name in header))
+        rows = {}
+        for device in devices:
+            rows[device.name] = size(device, tables)
+            print(f"{device.block:>19}{device.name:>19}" + "".join(f"{value:>19.3g}" for value in rows[device.name].values()))
+        pair = next(device for device in devices if device.name == "XINP")
+        print(f"expected input noise at 1 kHz, code 31: {input_noise(rows) * 1e9:.1f} nV/rtHz")
+        print(f"expected gain span: {span_db(pair, tables['pmos']):.1f} dB")
     return 0
 
 
