@@ -78,15 +78,17 @@ pending:
 check: test signoff pending
 
 # SWEEPS OUTSIDE CI
+JOBS ?= 2
+
 crossings: venv
 	mkdir -p build/sweeps
-	signoff sim sweeps/crossings.toml $(BLOCK_BENCHES) -j 2 --out build/sweeps/crossings | tee build/sweeps/crossings.txt
+	signoff sim sweeps/crossings.toml $(BLOCK_BENCHES) -j $(JOBS) --out build/sweeps/crossings | tee build/sweeps/crossings.txt
 
 mismatch: extracted
 	mkdir -p build/sweeps
-	signoff sim sweeps/mismatch.toml offset cmrr --corner tt --samples 300 -j 2 --out build/sweeps/mismatch_tt | tee build/sweeps/mismatch_tt.txt
-	signoff sim sweeps/mismatch.toml offset cmrr --corner ss_hot,ff_cold --samples 30 -j 2 --out build/sweeps/mismatch_corners | tee build/sweeps/mismatch_corners.txt
-	signoff sim sweeps/mismatch.toml gain --corner tt --samples 30 -j 2 --out build/sweeps/mismatch_gain | tee build/sweeps/mismatch_gain.txt
+	signoff sim sweeps/mismatch.toml offset cmrr --corner tt --samples 300 -j $(JOBS) --out build/sweeps/mismatch_tt | tee build/sweeps/mismatch_tt.txt
+	signoff sim sweeps/mismatch.toml offset cmrr --corner ss_hot,ff_cold --samples 30 -j $(JOBS) --out build/sweeps/mismatch_corners | tee build/sweeps/mismatch_corners.txt
+	signoff sim sweeps/mismatch.toml gain --corner tt --samples 30 -j $(JOBS) --out build/sweeps/mismatch_gain | tee build/sweeps/mismatch_gain.txt
 
 sweeps: crossings mismatch
 	$(PY) doc/sweeps.py build/sweeps > doc/sweeps.md

@@ -3,8 +3,8 @@
 * FOLD SINKS
 XTRACKP FP REP VSS VSS sg13_hv_nmos w=40u l=25u ng=4    $ 8 NU in 10 um fingers mirroring 2x the replica, 20 uA at gm/ID 4
 XTRACKN FN REP VSS VSS sg13_hv_nmos w=40u l=25u ng=4    $ 8 NU in 10 um fingers mirroring 2x the replica, 20 uA at gm/ID 4
-XFIXEDP FP VBN VSS VSS sg13_hv_nmos w=27.5u l=25u ng=4  $ 5.5 NU in 6.875 um fingers, 13.75 uA; 1690 um2 of sink per side for flicker
-XFIXEDN FN VBN VSS VSS sg13_hv_nmos w=27.5u l=25u ng=4  $ 5.5 NU in 6.875 um fingers, 13.75 uA; 1690 um2 of sink per side for flicker
+XFIXEDP FP VBN VSS VSS sg13_hv_nmos w=27.5u l=25u ng=5  $ 5.5 NU in 5.5 um fingers near the NU width, 13.75 uA; 1690 um2 of sink per side for flicker
+XFIXEDN FN VBN VSS VSS sg13_hv_nmos w=27.5u l=25u ng=5  $ 5.5 NU in 5.5 um fingers near the NU width, 13.75 uA; 1690 um2 of sink per side for flicker
 XREPLICA REP REP VSS VSS sg13_hv_nmos w=20u l=25u ng=2  $ 4 NU diode in the tracked sinks' 10 um fingers, for the 10 uA replica
 
 * CASCODES

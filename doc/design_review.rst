@@ -94,3 +94,57 @@ block rows (``fb_...``, ``rt_...``, ``bias_...``) are the project's own rows in 
      - The benches use ``optran 1 1 1 0 10u 0``. A zero step turns the fallback off.
      - ``tests/test_operating_point.py`` shows the old line starting a transient operating
        point and the new one aborting a failed one; ``tests/test_benches.py``.
+   * - L1
+     - Review of the drawn core. With only the leaf blocks drawn, the straps between blocks sit
+       in no configuration, so a core that crosses FP and FN between gm_fb and rt_stage passes
+       every check and ships a latching amplifier.
+     - high
+     - ``circuits/pga_core.spice`` wires the four blocks and ``layout/core.py`` draws them as
+       one cell, ``pga_core``. ``signoff/pga.toml`` lists it with its layout, so every amplifier
+       row simulates the extraction of the whole core, channel wiring included.
+     - LVS of ``pga_core`` in ``signoff/pga_core.toml``; every row of ``signoff/pga.toml``.
+   * - L2
+     - Review of the drawn core. A fault that patches a drawn block's schematic alone runs on
+       the unpatched layout, or stops at LVS, and a crash is no catch.
+     - high
+     - ``tests/faults/cmfb_reversed.patch`` exchanges the drains in ``circuits/cmfb.spice`` and
+       in the drawn quad together, and its build step (``make extracted``) redraws the core and
+       merges its extraction again.
+     - The ``cmfb_reversed`` fault of ``signoff/pga.toml``, which must fail ``powerup``.
+   * - L3
+     - Review of the drawn core. The model's circuit fault moves the model and the transistors
+       alike, so it cannot fail ``model_gain``.
+     - medium
+     - A project row on the model's smallest step, which the fault must fail.
+     - Not built yet: the model and its fault are listed in ``signoff/pending``.
+   * - L4
+     - Review of the drawn core. Block benches that read device internals void on an extracted
+       netlist, whose devices are renumbered.
+     - medium
+     - The rows that probe devices (``fb_*``, ``rt_*``, ``bias_*``) moved unchanged to
+       ``signoff/blocks.toml``, a schematic-only configuration with the lock's corners. The
+       cell benches of ``signoff/pga_core.toml`` read node voltages and terminal currents only.
+     - ``signoff/blocks.toml`` and ``signoff/pga_core.toml`` in CI.
+   * - L5
+     - Review of the drawn core. Magic's extraction has one device a gate finger (814 against
+       42), which would make the THD bench run for a quarter of an hour a corner and push CI
+       past two hours on two cores.
+     - medium
+     - ``layout/merge.py`` merges each device's parallel fingers in Magic's netlist (widths,
+       fingers and junctions summed, every capacitor kept), and ``signoff/pga.toml`` simulates
+       that netlist as the core's ``extracted``. The THD record is cut to 2 ms of settling and
+       one analysed period.
+     - The CPU and wall time of ``make check``, recorded in the README; ``tests/test_merge.py``.
+   * - M1
+     - Review of the circuit as built. The sizing script printed the widths it solved for, not
+       those in the circuits.
+     - low
+     - ``sizing/size.py`` reads W, L and ng of each listed device from ``circuits/`` and prints
+       its expected gm/ID, gm and noise at each of the five corners.
+     - ``make`` output.
+   * - M2
+     - Review of the circuit as built. gm_in had no VSS port, so its substrate ring would show
+       as an extra net in LVS.
+     - medium
+     - gm_in has a VSS port, which ties its substrate ring.
+     - LVS of ``gm_in`` in ``signoff/pga_core.toml``.

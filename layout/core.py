@@ -916,15 +916,18 @@ def draw_rt_stage():
 
     # SINKS
     # Common-centroid rows about the replica: the tracked sinks around it in three rows of 10 um fingers,
-    # the fixed sinks in a row of 6.875 um fingers above and below.
+    # the fixed sinks in a row of five 5.5 um fingers above and below. The fixed sinks mirror the 5 um
+    # NU diode of gain_bias, and wider fingers shifted their current enough to move the output common
+    # mode over the swing, so they keep a finger near the NU width. The odd count leaves the two
+    # centroids 1/5 of the row spacing apart in y.
     sinks = [
-        ("fixed", ["FN", "VSS", "FP", "VSS", "FN"], ["VBN"] * 4),
+        ("fixed", ["FN", "VSS", "FP", "VSS", "FN", "VSS"], ["VBN"] * 5),
         ("tracked", ["FN", "VSS", "FP", "VSS", "FN"], ["REP"] * 4),
         ("tracked", ["VSS", "VSS", "REP", "VSS", "VSS"], ["VSS", "REP", "REP", "VSS"]),
         ("tracked", ["FP", "VSS", "FN", "VSS", "FP"], ["REP"] * 4),
-        ("fixed", ["FP", "VSS", "FN", "VSS", "FP"], ["VBN"] * 4),
+        ("fixed", ["FP", "VSS", "FN", "VSS", "FP", "VSS"], ["VBN"] * 5),
     ]
-    finger = {"tracked": 10.0, "fixed": 6.875}
+    finger = {"tracked": 10.0, "fixed": 5.5}
     rows = []
     tie = cap_top + 0.6
     for kind, diffusion, gates in sinks:
