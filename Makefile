@@ -91,7 +91,7 @@ mismatch: extracted
 	signoff sim sweeps/mismatch.toml gain --corner tt --samples 30 -j $(JOBS) --out build/sweeps/mismatch_gain | tee build/sweeps/mismatch_gain.txt
 
 sweeps: crossings mismatch
-	$(PY) doc/sweeps.py build/sweeps > doc/sweeps.md
+	$(PY) doc/sweeps.py build/sweeps --commit $$(git rev-parse --short HEAD) > doc/sweeps.md
 
 clean:
 	rm -rf build

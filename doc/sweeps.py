@@ -74,10 +74,11 @@ def crossings_table(root):
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Mismatch and crossed-corner results as markdown")
     parser.add_argument("root", help="build/sweeps of make crossings and make mismatch")
+    parser.add_argument("--commit", required=True, help="the commit that the sweeps ran on")
     options = parser.parse_args(arguments)
     print("# Sweeps outside CI\n")
-    print("This page is made by doc/sweeps.py from the runs of `make crossings` and `make mismatch` in "
-          "build/sweeps. Every figure is from ngspice.\n")
+    print(f"This page is made by doc/sweeps.py from the runs of `make crossings` and `make mismatch` on "
+          f"commit {options.commit}, in build/sweeps. Every figure is from ngspice.\n")
     print("## Mismatch\n")
     print("The amplifier rows ran on the merged extraction of the drawn core with gain_bias as a schematic, "
           "one fixed-seed mismatch draw a sample. Sigma is the sample standard deviation, and the worst "

@@ -77,3 +77,25 @@ The noise bench reads 18.8 nV/rtHz at tt and 24.4 at ss_hot, where the plan expe
 The pair is 1920 um2 a device instead of 1300, and the kit's PMOS flicker density falls as
 f^-1.152, so at 1 kHz it is 2.8 times below a 1/f line through the 1 Hz value that the plan's
 budget used.
+
+## Wider fixed-sink fingers moved the output common mode
+
+The first drawn rt_stage gave the fixed sinks four fingers of 6.875 um, so that they shared rows of
+four with the tracked sinks. They mirror the 5 um NU diode of gain_bias, and the wider fingers
+carried about 1.2% less current. The split loads then took 2.66 uA instead of 2.5 uA, cmfb held
+7.7 mV of static offset at ss_cold, and the output common mode moved by 2.0 mV over +/-0.4 V of
+swing (row ``rt_cm_shift``, 1.5 mV at most, missed at three corners). On the extracted core THD fell
+to -56.4 dB at ff_cold, below the stretch row. Figures are from `signoff run` of the three
+configurations during layout.
+
+The fixed sinks are again five fingers of 5.5 um each, in rows of five whose odd finger swaps ends
+between the top and bottom row, so both sides keep one centroid in x. The shift is back to 0.30 to
+0.57 mV and THD to -66.6 to -73.3 dB on the extracted core (`signoff sim` of ``rt_block`` and
+``thd`` at the five corners).
+
+## Layout notes
+
+- gm_in's replica tail had three 10 um fingers, which cannot share drain columns in a symmetric
+  row. The tail and its replica are now 16 and 4 fingers of 7.5 um, with W and L unchanged.
+- The tracked sinks and the replica diode of rt_stage share 10 um fingers, so the tracking mirror
+  matches finger for finger.
