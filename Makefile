@@ -20,7 +20,7 @@ temp_ff_cold := -40
 process_ff_hot := ff
 temp_ff_hot := 125
 
-.PHONY: all venv tables sizing gds extracted main check test signoff pending crossings mismatch sweeps clean
+.PHONY: all venv tables sizing gds extracted picture main check test signoff pending crossings mismatch sweeps clean
 
 all: sizing main
 
@@ -55,6 +55,9 @@ gds: venv
 extracted: gds
 	signoff extract signoff/pga_core.toml pga_core
 	$(PY) layout/merge.py build/extracted/pga_core.spice build/merged/pga_core.spice
+
+picture: gds
+	$(PY) doc/core_picture.py build/gds/pga_core.gds doc/pga_core.png
 
 # WHOLE AMPLIFIER AT TYPICAL
 main: extracted

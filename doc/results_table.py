@@ -7,15 +7,16 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
 
 def table(rows):
-    """Markdown table of a sign-off run's values.csv: a row each, a column each corner. Mismatch
-    rows show their statistic, or the worst sample, at the corner they ran at."""
+    """Markdown table of sign-off runs' values.csv: a row each, a column each corner. Mismatch
+    rows show their statistic, or the worst sample, at the corner they ran at. A row's netlist
+    column may be replaced by the label of the configuration it came from."""
     values, units, netlists, order = defaultdict(dict), {}, {}, []
     for row in rows:
         name, where, value = row["row"], row["where"], float(row["value"])
         corner = where.split()[0].rstrip(",")
         if name not in order:
             order.append(name)
-        units[name], netlists[name] = row["unit"], row["netlist"]
+        units[name], netlists[name] = row["unit"], row.get("label") or row["netlist"]
         if "sample" in where and "sigma" not in where:
             worst = values[name].get(corner)
             values[name][corner] = value if worst is None else min(worst, value)
@@ -34,10 +35,15 @@ def table(rows):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Results table for the README from a sign-off run")
-    parser.add_argument("values", help="build/signoff/NAME/spec/values.csv of a signoff run")
+    parser.add_argument("values", nargs="+",
+                        help="build/signoff/NAME/spec/values.csv of a signoff run, or LABEL=PATH to name its netlist")
     options = parser.parse_args(arguments)
-    with open(options.values, newline="") as file:
-        print(table(csv.DictReader(file)))
+    rows = []
+    for argument in options.values:
+        label, _, path = argument.rpartition("=")
+        with open(path, newline="") as file:
+            rows += [dict(row, label=label) for row in csv.DictReader(file)]
+    print(table(rows))
     return 0
 
 

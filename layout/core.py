@@ -618,8 +618,8 @@ def draw_gm_fb():
         diffusion = [drains[0]]
         for drain in drains[1:]:
             diffusion += ["VDD", drain]
-        row = Row(cell, centre - row_length(tail_fingers, FEEDBACK_TAIL_LENGTH) / 2, y, "pmos", FEEDBACK_TAIL_WIDTH, FEEDBACK_TAIL_LENGTH,
-                  diffusion, ["VBP"] * tail_fingers)
+        row = Row(cell, centre - row_length(tail_fingers, FEEDBACK_TAIL_LENGTH) / 2, y, "pmos",
+                  FEEDBACK_TAIL_WIDTH, FEEDBACK_TAIL_LENGTH, diffusion, ["VBP"] * tail_fingers)
         row.join_gates()
         tracks = row.diffusion_tracks(["SP", "SN", "SOURCE_CM"])
         row.strap_diffusion(tracks, row.x, row.right)

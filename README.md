@@ -34,6 +34,9 @@ through a bank of 3 + 31 - code switched diode units, so A(code) = A(31) * 3 / (
          pga ties FBP to OUTP and FBN to OUTN; pga_open keeps them apart for the loop bench.
 ```
 
+gm_in, gm_fb, rt_stage and cmfb are drawn as one core cell, pga_core, which pga_open wires to
+gain_bias; gain_bias stays a schematic.
+
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
@@ -46,49 +49,94 @@ through a bank of 3 + 31 - code switched diode units, so A(code) = A(31) * 3 / (
 
 ## Results
 
-The table below was made by `doc/results_table.py` from `build/signoff/pga/spec/values.csv` of
-the clean-clone CI run of commit 75ab212 (2026-12-19, `signoff run signoff/pga.toml`, verdict
-SIGNOFF OPEN). Every figure is from the schematic with estimated wire loads, since no block is
-drawn yet. Mismatch rows ran 30 fixed-seed samples at tt. Rows from `fb_triode_overdrive` down are the
-project's own block rows, whose limits are design targets. The row model_gain has no figure,
+The table below was made by `doc/results_table.py` from the `spec/values.csv` files of the
+clean-clone CI run of commit 6a0363a (2026-12-19, `make check`, verdicts SIGNOFF OPEN for
+signoff/pga.toml, SIGNOFF PASS for signoff/pga_core.toml and signoff/blocks.toml).
+
+- Rows marked "extracted core" simulate the whole amplifier with the drawn core (gm_in, gm_fb,
+  rt_stage, cmfb and the straps between them) from its extraction, with parallel fingers merged,
+  and gain_bias as a schematic with estimated wire loads. Mismatch rows ran 30 fixed-seed samples
+  at tt.
+- Rows marked "extracted cell" (gm_in_transconductance to pga_core_gain) are the project's own
+  rows of signoff/pga_core.toml, each on a bench that holds one drawn cell from Magic's extraction.
+- Rows marked "schematic" (fb_triode_overdrive down) are the project's own block rows of
+  signoff/blocks.toml. They read device internals, which an extraction renumbers.
+
+The limits of the project's own rows are design targets. The row model_gain has no figure,
 because the model is not built yet.
 
 | Row | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | From |
 |---|---|---|---|---|---|---|---|
-| gain_top | dB | 40.98 | 42.02 | 39.83 | 41.98 | 39.77 | schematic |
-| gain_span | dB | 20.7 | 20.47 | 20.95 | 20.51 | 20.98 | schematic |
-| gain_monotonic | dB | 0.2592 | 0.258 | 0.2619 | 0.2581 | 0.2621 | schematic |
-| bandwidth | kHz | 42.13 | 45.81 | 33.61 | 50.84 | 37.26 | schematic |
-| thd_top | dB | -70.43 | -67.05 | -72.04 | -68.69 | -74.15 | schematic |
-| thd_top_stretch | dB | -70.43 | -67.05 | -72.04 | -68.69 | -74.15 | schematic |
-| noise_top | nV/rtHz | 18.81 | 15.96 | 24.44 | 15.02 | 23.23 | schematic |
-| noise_top_stretch | nV/rtHz | 18.81 | 15.96 | 24.44 | 15.02 | 23.23 | schematic |
-| offset_sigma | mV | 0.4449 |  |  |  |  | schematic, sigma of 30 samples |
-| cmrr | dB | 89.94 |  |  |  |  | schematic, worst of the samples |
-| pm_diff | deg | 89.96 | 89.96 | 89.96 | 89.96 | 89.95 | schematic |
-| pm_cm | deg | 72.95 | 73.96 | 73.51 | 72.8 | 72.26 | schematic |
-| powerup | us | 80.95 | 94.58 | 93.81 | 73.92 | 69.47 | schematic |
-| supply_current | uA | 145.7 |  |  |  |  | schematic |
-| function_typical | dB | 40.9 |  |  |  |  | schematic |
-| function | dB | 40.9 | 41.95 | 39.74 | 41.91 | 39.67 | schematic |
+| gain_top | dB | 41 | 42.05 | 39.85 | 42.01 | 39.78 | extracted core |
+| gain_span | dB | 20.71 | 20.48 | 20.96 | 20.51 | 20.99 | extracted core |
+| gain_monotonic | dB | 0.2594 | 0.2581 | 0.2621 | 0.2582 | 0.2623 | extracted core |
+| bandwidth | kHz | 41.01 | 44.63 | 32.74 | 49.42 | 36.22 | extracted core |
+| thd_top | dB | -69.9 | -66.6 | -71.39 | -68.24 | -73.31 | extracted core |
+| thd_top_stretch | dB | -69.9 | -66.6 | -71.39 | -68.24 | -73.31 | extracted core |
+| noise_top | nV/rtHz | 18.81 | 15.96 | 24.44 | 15.01 | 23.23 | extracted core |
+| noise_top_stretch | nV/rtHz | 18.81 | 15.96 | 24.44 | 15.01 | 23.23 | extracted core |
+| offset_sigma | mV | 0.469 |  |  |  |  | extracted core, sigma of 30 samples |
+| cmrr | dB | 91.55 |  |  |  |  | extracted core, worst of the samples |
+| pm_diff | deg | 90.05 | 90.05 | 90.04 | 90.06 | 90.05 | extracted core |
+| pm_cm | deg | 71.65 | 72.69 | 72.16 | 71.58 | 70.93 | extracted core |
+| powerup | us | 82.14 | 95.52 | 93.15 | 74.88 | 70.75 | extracted core |
+| supply_current | uA | 145.8 |  |  |  |  | extracted core |
+| function_typical | dB | 40.93 |  |  |  |  | extracted core |
+| function | dB | 40.93 | 41.98 | 39.75 | 41.94 | 39.69 | extracted core |
+| gm_in_transconductance | uS | 486.6 | 620.1 | 352.3 | 635.1 | 359.4 | extracted cell |
+| gm_fb_linearity | % | 0.2099 | 0.3592 | 0.1395 | 0.3066 | 0.06654 | extracted cell |
+| rt_stage_capacitance | pF | 3.082 | 3.381 | 3.383 | 2.781 | 2.784 | extracted cell |
+| cmfb_gain | V/V | 1.93 | 1.853 | 1.937 | 1.871 | 1.972 | extracted cell |
+| pga_core_gain | dB | 40.98 | 42.04 | 39.83 | 41.98 | 39.74 | extracted cell |
 | fb_triode_overdrive | V | 0.5591 | 0.5044 | 0.676 | 0.4824 | 0.6468 | schematic |
 | fb_linearity | % | 0.2002 | 0.3497 | 0.1292 | 0.2997 | 0.05912 | schematic |
 | fb_headroom | V | 0.4659 | 0.2282 | 0.3319 | 0.6395 | 0.6777 | schematic |
 | bias_cascode_n | V | 0.2571 | 0.2238 | 0.3406 | 0.2078 | 0.3157 | schematic |
 | bias_cascode_p | V | 0.2558 | 0.2305 | 0.2986 | 0.2287 | 0.2945 | schematic |
-| rt_cm_shift | mV | 0.3757 | 0.5092 | 0.563 | 0.2771 | 0.3953 | schematic |
-| rt_headroom | V | 0.2443 | 0.2196 | 0.2646 | 0.217 | 0.2822 | schematic |
-| rt_pm_cm | deg | 71.85 | 72.91 | 72.42 | 71.67 | 71.14 | schematic |
+| rt_cm_shift | mV | 0.3916 | 0.5303 | 0.5719 | 0.2989 | 0.4044 | schematic |
+| rt_headroom | V | 0.2442 | 0.2195 | 0.2645 | 0.2169 | 0.2821 | schematic |
+| rt_pm_cm | deg | 71.98 | 73.05 | 72.56 | 71.79 | 71.25 | schematic |
 
-That CI run took 121 s on 8 cores, of which 87 s were the specification rows. The longest bench
-is thd, 68 to 80 s a corner (ff_cold the longest), because it runs 40 ms of transient with the
-ADC switching every 25 us.
+Against the schematic run of commit 75ab212, the lowest bandwidth fell from 33.6 to 32.7 kHz
+(ss_hot) and the lowest common-mode phase margin from 72.3 to 70.9 degrees (ff_hot) on
+extraction, and no row lost more than 5% of its margin. Runs of the same commit outside CI are recorded in doc/sweeps.md: offset and CMRR over 300
+samples at tt and 30 at ss_hot and ff_cold, the gain steps over 30 samples, and eight crossed
+corners, where every row was met.
+
+That CI run took 191 s of wall time and 14.4 CPU-minutes (`time bash .ci/run` on 8 cores), well
+inside the 90 CPU-minutes that `make check` may take. The longest bench is thd, 29 to 33 s a
+corner, for 2 ms of settling and one analysed 10 ms period with the ADC switching every 25 us.
+
+## Layout
+
+`make gds` runs `layout/core.py`, which draws the four core blocks and the core cell pga_core
+into build/gds/. Each block sits in a VSS substrate ring with every n-well tied to its own net,
+and its ports are Metal3 pads in a line under its top edge. pga_core places the blocks side by
+side and joins the pads through a channel of Metal4 tracks above them.
+
+![pga_core](doc/pga_core.png)
+
+| Cell | Matching | Area (um2) |
+|---|---|---|
+| gm_in | Pair in 6 rows of 40 two-finger units, ABBA and BAAB rows alternating, a dummy at each row end; replica rows below and above; tail and replica tail interdigitated | 15,265 |
+| gm_fb | Each side one row of Msub Msub Mmain Msub Msub Mmain Msub Msub units (pattern built from m_split in circuits/gm_fb.spice), N side mirrored below P; triode halves and replica interdigitated with the follower in one well; tails common-centroid | 10,318 |
+| rt_stage | Tracked and fixed sinks of both sides in five common-centroid rows about the replica diode; loads and split loads interdigitated; cascodes paired; the two MIM halves side by side in one orientation | 16,249 |
+| cmfb | Pair devices as a cross-coupled quad; tails and their diode common-centroid | 6,654 |
+| pga_core | The four blocks and the channel | 72,513 |
+
+Areas are signoff's `area_um2` figures of that CI run, each cell's bounding box with its
+ThickGateOx margin. The core is 0.073 mm2, over the plan's 0.06 mm2 budget, mostly because the
+channel runs over the full width and the blocks differ in height. `make extracted` extracts
+pga_core with `signoff extract` and merges each device's parallel fingers with `layout/merge.py`
+(816 fingers into 45 devices, every capacitor kept), which signoff/pga.toml simulates as the
+core's extraction. `make picture` draws the picture with `doc/core_picture.py` from build/gds/pga_core.gds.
 
 ## Set-up
 
 On a fresh machine with the PDK in `$PDK_ROOT`, ngspice and signoff installed, two commands do
-all the set-up. The first builds the Python environment and the gm/ID tables, prints the device
-sizes and runs the whole amplifier at typical; the second runs the tests and the sign-off.
+all the set-up. The first builds the Python environment and the gm/ID tables, prints the devices
+as built with their expected operating points at the five corners, draws and extracts the core,
+and runs the whole amplifier at typical; the second runs the tests and the sign-off.
 
     make
     make check
@@ -97,19 +145,31 @@ sizes and runs the whole amplifier at typical; the second runs the tests and the
 
 ## Sign-off
 
-`signoff` is a tool that this project needs and does not contain. `make check` runs
-`signoff run` whole on each configuration in `signoff/` and then prints `signoff/pending`, the list
-of what is not met or not built yet. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN
-means that every miss is on the pending list.
+`signoff` is a tool that this project needs and does not contain. `make check` draws the core,
+merges its extraction, runs `signoff run` whole on each configuration in `signoff/` and then
+prints `signoff/pending`, the list of what is not met or not built yet. Only a last line of
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on the pending list.
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| signoff/pga.toml | models | Every locked row on the whole amplifier with the extracted core, and the cmfb_reversed fault |
+| signoff/pga_core.toml | analog | DRC, LVS and extraction of the four blocks and pga_core, one row a cell, and the gm_fb_unit_slip fault |
+| signoff/blocks.toml | models | The project's block rows that read device internals, on the schematics |
+
+`make crossings` and `make mismatch` run the sweeps that are too long for CI, and `make sweeps`
+writes doc/sweeps.md from them. Both together took 6 min 5 s of wall time and 32 CPU-minutes with
+JOBS=6 on 8 cores.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| circuits | One SPICE subcircuit a block, and pga_open and pga |
+| circuits | One SPICE subcircuit a block, pga_core, pga_open and pga |
 | benches | ngspice decks of the amplifier and of single blocks, and the board around the pins |
 | measure | THD, settling time and integrated noise from bench records |
-| sizing | gm/ID sweep deck and the sizing script |
+| sizing | gm/ID sweep deck and the table of the devices as built |
+| layout | The core's drawing script and the finger merge of its extraction |
+| sweeps | Configurations of the crossed-corner and mismatch sweeps |
 | signoff | Sign-off configuration, the locked limits and the pending list |
-| doc | Design review table and design notes |
+| doc | Design review table, design notes, sweep results and the core picture, with their generators |
 | tests | pytest cases, their inputs and the planted faults |

@@ -93,9 +93,21 @@ between the top and bottom row, so both sides keep one centroid in x. The shift 
 0.57 mV and THD to -66.6 to -73.3 dB on the extracted core (`signoff sim` of ``rt_block`` and
 ``thd`` at the five corners).
 
+## The core is over its area budget
+
+The drawn core is 72,513 um2 against the plan's budget of 60,000 um2 (signoff's area figure in the
+clean-clone CI run of commit 6a0363a). The blocks are close to their estimates except rt_stage
+(16,249 against 11,000 um2), whose fixed-sink rows of five 25 um long fingers set its width. The
+rest is the routing channel, which spans the full width of the four blocks side by side, and the
+space above the shorter blocks. Area is reported, not bounded, so the core stays as drawn.
+
 ## Layout notes
 
 - gm_in's replica tail had three 10 um fingers, which cannot share drain columns in a symmetric
   row. The tail and its replica are now 16 and 4 fingers of 7.5 um, with W and L unchanged.
 - The tracked sinks and the replica diode of rt_stage share 10 um fingers, so the tracking mirror
   matches finger for finger.
+- Known limits of the first drawn core: gm_fb's triode halves have three fingers each around
+  the shared MID node, so their centroids sit a third of a finger pitch apart; rt_stage's loads
+  keep each side's centroid but the fixed and split loads of the two sides are up to one finger
+  apart; and the metal2 feeds to some pads of rt_stage and cmfb pass over the PMOS load rows.
