@@ -8,6 +8,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 MAIN_BENCHES := gain noise thd supply function
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_BENCHES := gm_fb_block rt_block bias_block gain loop powerup
+CROSSINGS := ss_cold_high,ff_hot_low,sf_hot_low,fs_hot_low,sf_cold_high,fs_cold_high,tt_hot_low_bcs,ff_cold_high_wcs
 
 process_tt := tt
 temp_tt := 27
@@ -85,7 +86,7 @@ JOBS ?= 2
 
 crossings: venv
 	mkdir -p build/sweeps
-	signoff sim sweeps/crossings.toml $(BLOCK_BENCHES) -j $(JOBS) --out build/sweeps/crossings | tee build/sweeps/crossings.txt
+	signoff sim sweeps/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) -j $(JOBS) --out build/sweeps/crossings | tee build/sweeps/crossings.txt
 
 mismatch: extracted
 	mkdir -p build/sweeps

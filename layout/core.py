@@ -48,6 +48,7 @@ BUS_PITCH = 1.0
 PSD_OVER_ACTIVE = 0.18
 WELL_OVER_ACTIVE = 0.62
 TAP = 0.5                # tap strip height
+PAD = 1.0                # port pad and the landings of the plate stacks
 
 
 def snap(value):
@@ -156,6 +157,20 @@ class Row:
                 rect(self.cell, METAL1, gate - STRIP / 2, tracks[net] - 0.2, gate + STRIP / 2, self.y - 0.32)
                 via(self.cell, gate, tracks[net], 1, 2, size=STRIP)
 
+    def strap(self, diffusion_nets, gate_nets):
+        """Diffusion tracks over the active and gate tracks under it, each as long as the row."""
+        tracks = self.diffusion_tracks(diffusion_nets)
+        self.strap_diffusion(tracks, self.x, self.right)
+        gates = self.gate_tracks(gate_nets)
+        self.strap_gates(gates, self.x, self.right)
+        return tracks, gates
+
+    def strap_columns(self, net, y0, y1):
+        """Runs the metal1 strips of the columns of net from y0 to y1, into a tie strip or onto a track."""
+        for column, name in zip(self.columns, self.diffusion):
+            if name == net:
+                column_strap(self.cell, column, y0, y1)
+
     def join_gates(self):
         """A poly bar under the row, for a row whose fingers share one gate net."""
         rect(self.cell, GATPOLY, self.gate_centres[0] - self.length / 2, self.gate_bottom,
@@ -165,6 +180,10 @@ class Row:
 def row_length(fingers, length):
     end = ACTIVE_OVER_CONTACT + CONTACT + CONTACT_TO_GATE
     return 2 * end + fingers * length + (fingers - 1) * (CONTACT + 2 * CONTACT_TO_GATE)
+
+
+def column_strap(cell, x, y0, y1):
+    rect(cell, METAL1, x - STRIP / 2, y0, x + STRIP / 2, y1)
 
 
 def tap_strip(cell, x0, x1, y, kind):
@@ -202,6 +221,48 @@ def thick_oxide(cell, margin=1.0):
     rect(cell, THICKGATEOX, x0 - margin, y0 - margin, x1 + margin, y1 + margin)
 
 
+# WIRING
+
+class Channel:
+    """Vertical metal1 buses, one a net, which metal2 tracks reach sideways with a via1 on the bus."""
+
+    def __init__(self, cell, buses):
+        self.cell, self.x, self.levels = cell, dict(buses), {}
+        self.right = max(self.x.values()) + BUS / 2
+
+    def land(self, net, y):
+        via(self.cell, self.x[net], y, 1, 2)
+        self.levels.setdefault(net, []).append(y)
+        return self.x[net]
+
+    def reach(self, net, y, x_from):
+        """A metal2 track at y from x_from to the bus of net."""
+        rect(self.cell, METAL2, x_from, y - TRACK / 2, self.x[net], y + TRACK / 2)
+        return self.land(net, y)
+
+    def draw(self, spans=None):
+        """Each bus from its lowest track to its highest, or over the levels that spans gives its net."""
+        for net in self.levels:
+            levels = (spans or self.levels)[net]
+            bus(self.cell, self.x[net], min(levels) - BUS / 2, max(levels) + BUS / 2)
+
+
+def bus_row(x, nets, pitch=BUS_PITCH):
+    """Bus positions from x on, one pitch apart; a negative pitch runs leftwards."""
+    return {net: x + index * pitch for index, net in enumerate(nets)}
+
+
+def riser(cell, x, y0, y1):
+    """A metal1 column from a metal2 track at y0 up to y1."""
+    via(cell, x, y0, 1, 2)
+    bus(cell, x, y0 - 0.25, y1)
+
+
+def pad(cell, net, x, y, lower=1):
+    via(cell, x, y, lower, 3, size=PAD)
+    label(cell, METAL3, net, x, y)
+
+
 # SCHEMATIC PARAMETERS
 
 def spice_parameter(block, name):
@@ -237,7 +298,6 @@ CHANNEL_BUSES = 5
 CHANNEL_TO_ROW = 0.55    # innermost bus centre to the widest row
 PAD_PITCH = 3.0
 PAD_DROP = 2.0           # pad centres below the ring's outer top edge
-PAD = 1.0
 
 LEFT_BUSES = ["VTAIL", "REP", "FN", "INP", "SOURCE"]     # outer to inner
 RIGHT_BUSES = ["VDD", "RSOURCE", "FP", "INN", "SOURCE"]
@@ -264,13 +324,6 @@ def unit_row(cell, x, y, pattern, drains, gates, source, width, length):
     diffusion.append(source)
     fingers.append(source)
     return Row(cell, x, y, "pmos", width, length, diffusion, fingers)
-
-
-def tie_columns(row, net, tap):
-    """Runs the metal1 strips of a net's diffusion columns up into the tap strip at tap."""
-    for column, name in zip(row.columns, row.diffusion):
-        if name == net:
-            rect(row.cell, METAL1, column - STRIP / 2, row.y + row.width - 0.02, column + STRIP / 2, tap + TAP / 2)
 
 
 def tie_end_gates(row):
@@ -305,20 +358,13 @@ def draw_gm_in():
     first_bus = TAP + CLEARANCE + BUS / 2
     width = snap(2 * (first_bus + (CHANNEL_BUSES - 1) * BUS_PITCH + CHANNEL_TO_ROW) + widest)
     centre = width / 2
-    left = {net: first_bus + index * BUS_PITCH for index, net in enumerate(LEFT_BUSES)}
-    right = {net: width - first_bus - index * BUS_PITCH for index, net in enumerate(RIGHT_BUSES)}
-    reach = {}
-
-    def land(net, y, side):
-        x = side[net]
-        via(cell, x, y, 1, 2)
-        reach.setdefault((net, x), []).append(y)
-        return x
+    left = Channel(cell, bus_row(first_bus, LEFT_BUSES))
+    right = Channel(cell, bus_row(width - first_bus, RIGHT_BUSES, -BUS_PITCH))
 
     def gate_pair(row, first):
         tracks = gate_levels(row, [first, "INN" if first == "INP" else "INP"])
-        row.strap_gates({"INP": tracks["INP"]}, land("INP", tracks["INP"], left), row.right)
-        row.strap_gates({"INN": tracks["INN"]}, row.x, land("INN", tracks["INN"], right))
+        row.strap_gates({"INP": tracks["INP"]}, left.land("INP", tracks["INP"]), row.right)
+        row.strap_gates({"INN": tracks["INN"]}, row.x, right.land("INN", tracks["INN"]))
 
     # TAIL
     x = snap(centre - tail_span / 2)
@@ -331,16 +377,16 @@ def draw_gm_in():
         row = Row(cell, x, y, "pmos", TAIL_WIDTH, TAIL_LENGTH, diffusion, ["VTAIL"] * tail_fingers)
         row.join_gates()
         tracks = row.diffusion_tracks(["SOURCE", "VDD", "RSOURCE"])
-        row.strap_diffusion({"SOURCE": tracks["SOURCE"]}, land("SOURCE", tracks["SOURCE"], left),
-                            land("SOURCE", tracks["SOURCE"], right))
+        row.strap_diffusion({"SOURCE": tracks["SOURCE"]}, left.land("SOURCE", tracks["SOURCE"]),
+                            right.land("SOURCE", tracks["SOURCE"]))
         for net in ("VDD", "RSOURCE"):
-            row.strap_diffusion({net: tracks[net]}, row.x, land(net, tracks[net], right))
+            row.strap_diffusion({net: tracks[net]}, row.x, right.land(net, tracks[net]))
         gates = gate_levels(row, ["VTAIL"])
-        row.strap_gates(gates, land("VTAIL", gates["VTAIL"], left), row.right)
+        row.strap_gates(gates, left.land("VTAIL", gates["VTAIL"]), row.right)
 
         tap = y + TAIL_WIDTH + TAP_GAP
         tap_strip(cell, row.x, row.right, tap, "ntap")
-        tie_columns(row, "VDD", tap)
+        row.strap_columns("VDD", row.y + row.width - 0.02, tap + TAP / 2)
         y = tap + TAP + row_gap(1)
     well(cell, x, bottom, x + tail_span, tap + TAP)
 
@@ -365,21 +411,21 @@ def draw_gm_in():
 
             if group is pair:
                 tracks = row.diffusion_tracks(["FP", "FN"] if flipped else ["FN", "FP"])
-                row.strap_diffusion({"FN": tracks["FN"]}, land("FN", tracks["FN"], left), row.right)
-                row.strap_diffusion({"FP": tracks["FP"]}, row.x, land("FP", tracks["FP"], right))
+                row.strap_diffusion({"FN": tracks["FN"]}, left.land("FN", tracks["FN"]), row.right)
+                row.strap_diffusion({"FP": tracks["FP"]}, row.x, right.land("FP", tracks["FP"]))
             else:
                 tracks = {"REP": y + REPLICA_TRACKS[0], "RSOURCE": y + REPLICA_TRACKS[1]}
-                row.strap_diffusion({"REP": tracks["REP"]}, land("REP", tracks["REP"], left), row.right)
-                row.strap_diffusion({"RSOURCE": tracks["RSOURCE"]}, row.x, land("RSOURCE", tracks["RSOURCE"], right))
+                row.strap_diffusion({"REP": tracks["REP"]}, left.land("REP", tracks["REP"]), row.right)
+                row.strap_diffusion({"RSOURCE": tracks["RSOURCE"]}, row.x, right.land("RSOURCE", tracks["RSOURCE"]))
 
             tap = y + PAIR_WIDTH + TAP_GAP
             tap_strip(cell, row.x, row.right, tap, "ntap")
-            tie_columns(row, source, tap)
+            row.strap_columns(source, row.y + row.width - 0.02, tap + TAP / 2)
             if group is pair:
-                rect(cell, METAL1, left["SOURCE"], tap + 0.02, row.x + 0.3, tap + TAP - 0.02)
-                rect(cell, METAL1, row.right - 0.3, tap + 0.02, right["SOURCE"], tap + TAP - 0.02)
+                rect(cell, METAL1, left.x["SOURCE"], tap + 0.02, row.x + 0.3, tap + TAP - 0.02)
+                rect(cell, METAL1, row.right - 0.3, tap + 0.02, right.x["SOURCE"], tap + TAP - 0.02)
                 for side in (left, right):
-                    reach[("SOURCE", side["SOURCE"])].append(tap + TAP / 2)
+                    side.levels["SOURCE"].append(tap + TAP / 2)
             y = tap + TAP + row_gap(2)
         well(cell, x, bottom, x + span, tap + TAP)
         y = tap + TAP + WELL_SPAN
@@ -391,30 +437,30 @@ def draw_gm_in():
     pad_y = height - PAD_DROP
     pads = {}
     for index, (outer, inner) in enumerate(zip(LEFT_PADS, RIGHT_PADS)):
-        offset = left["SOURCE"] + BUS / 2 + CLEARANCE + PAD / 2 + index * PAD_PITCH
+        offset = left.x["SOURCE"] + BUS / 2 + CLEARANCE + PAD / 2 + index * PAD_PITCH
         pads[outer], pads[inner] = offset, width - offset
     lowest = pad_y - PAD / 2 - CLEARANCE - TRACK - max(FEED_LEVELS.values()) * GATE_PITCH
     assert max(pads[net] for net in LEFT_PADS) + PAD / 2 + CLEARANCE < row.x, "pads overlap the top replica row"
     assert lowest - CLEARANCE > row.y + REPLICA_TRACKS[1] + TRACK / 2, "pad feeds cross the top replica tracks"
     for net, x in pads.items():
-        via(cell, x, pad_y, 1, 3, size=PAD)
-        label(cell, METAL3, net, x, pad_y)
+        pad(cell, net, x, pad_y)
         if net == "VSS":
             rect(cell, METAL1, x - BUS / 2, pad_y, x + BUS / 2, height - TAP / 2)
             continue
         level = pad_y - PAD / 2 - CLEARANCE - TRACK / 2 - FEED_LEVELS[net] * GATE_PITCH
         via(cell, x, level, 1, 2)
-        rect(cell, METAL2, x, level - TRACK / 2, land(net, level, left if x < centre else right), level + TRACK / 2)
+        (left if x < centre else right).reach(net, level, x)
         rect(cell, METAL1, x - BUS / 2, level, x + BUS / 2, pad_y)
 
     # BUSES
     # A signal bus runs as far as its partner's, so both carry the same wire.
-    spans = {}
-    for (net, _), ys in reach.items():
-        spans.setdefault(net, []).extend(ys)
-    for net, x in reach:
-        ys = spans[net] + spans.get(PARTNERS.get(net), [])
-        bus(cell, x, min(ys) - BUS / 2, max(ys) + BUS / 2)
+    levels = {}
+    for side in (left, right):
+        for net, ys in side.levels.items():
+            levels.setdefault(net, []).extend(ys)
+    spans = {net: ys + levels.get(PARTNERS.get(net), []) for net, ys in levels.items()}
+    left.draw(spans)
+    right.draw(spans)
 
     tap_ring(cell, 0.0, 0.0, width, height)
     thick_oxide(cell)
@@ -432,17 +478,6 @@ GATE_BAND = 1.6          # active bottom to the metal below one gate track
 TAP_CLEARANCE = 0.8      # active top to the ntap above it, past the pSD
 STRIP_GAP = 0.7          # between active strips of one row, for pSD.b
 FEEDBACK_PAD_PITCH = 4.0
-
-
-def column_strap(cell, x, y0, y1):
-    """Runs a diffusion column's metal1 strip on from y0 to y1, into a tap strip or onto a track."""
-    rect(cell, METAL1, x - STRIP / 2, y0, x + STRIP / 2, y1)
-
-
-def spur(cell, y, x0, x1):
-    """A metal2 track at y from x0 to a via1 on the metal1 bus or ring side at x1."""
-    rect(cell, METAL2, x0, y - TRACK / 2, x1, y + TRACK / 2)
-    via(cell, x1, y, 1, 2)
 
 
 def unit_pattern(m_split):
@@ -463,16 +498,11 @@ def input_side(name, source, gate, main_drain, pattern, x, width, length, unit_f
         diffusion += [drain, source] * (unit_fingers // 2)
     row = Row(side, x, 0.0, "pmos", width, length, diffusion, [gate] * (len(diffusion) - 1))
     row.join_gates()
-    tracks = row.diffusion_tracks([source, "VSS", main_drain])
-    row.strap_diffusion(tracks, row.x, row.right)
-    gates = row.gate_tracks([gate])
-    row.strap_gates(gates, row.x, row.right)
+    tracks, gates = row.strap([source, "VSS", main_drain], [gate])
 
     tap_y = width + TAP_CLEARANCE
     tap_strip(side, row.x, row.right, tap_y, "ntap")
-    for column, net in zip(row.columns, diffusion):
-        if net == source:
-            column_strap(side, column, width - 0.1, tap_y + TAP / 2)
+    row.strap_columns(source, width - 0.1, tap_y + TAP / 2)
     well(side, row.x, row.gate_bottom, row.right, tap_y + TAP)
     return side, row, {**tracks, **gates}
 
@@ -505,16 +535,15 @@ def draw_gm_fb():
     core_left = first_bus + (len(left_nets) - 1) * BUS_PITCH + BUS / 2 + WELL_OVER_ACTIVE + 0.25
     centre = snap(core_left + core_width / 2)
     width = 2 * centre
-    bus_x = {net: first_bus + index * BUS_PITCH for index, net in enumerate(left_nets)}
-    bus_x.update({net: width - first_bus - index * BUS_PITCH for index, net in enumerate(right_nets)})
-    reach = {}
+    channel = Channel(cell, {**bus_row(first_bus, left_nets), **bus_row(width - first_bus, right_nets, -BUS_PITCH)})
 
     def connect(net, y, x_edge):
         if net == "VSS":
-            spur(cell, y, x_edge, TAP / 2 if x_edge < centre else width - TAP / 2)
-            return
-        spur(cell, y, x_edge, bus_x[net])
-        reach.setdefault(net, []).append(y)
+            ring = TAP / 2 if x_edge < centre else width - TAP / 2
+            rect(cell, METAL2, x_edge, y - TRACK / 2, ring, y + TRACK / 2)
+            via(cell, ring, y, 1, 2)
+        else:
+            channel.reach(net, y, x_edge)
 
     # TRIODE DEGENERATION, REPLICA AND FOLLOWER
     well_bottom_tap = TAP + FEEDBACK_RING_TO_WELL + WELL_OVER_ACTIVE
@@ -557,17 +586,12 @@ def draw_gm_fb():
     follower = Row(cell, triode_left, follower_y, "pmos", finger_width, unit_length,
                    ["SOURCE_CM", "VSS"] * (follower_fingers // 2) + ["SOURCE_CM"], ["VOCM"] * follower_fingers)
     follower.join_gates()
-    follower_tracks = follower.diffusion_tracks(["SOURCE_CM", "VSS"])
-    follower.strap_diffusion(follower_tracks, follower.x, follower.right)
-    follower_gate = follower.gate_tracks(["VOCM"])
-    follower.strap_gates(follower_gate, follower.x, follower.right)
+    follower_tracks, follower_gate = follower.strap(["SOURCE_CM", "VSS"], ["VOCM"])
     connect("SOURCE_CM", follower_tracks["SOURCE_CM"], follower.x)
     connect("VSS", follower_tracks["VSS"], follower.x)
     connect("VOCM", follower_gate["VOCM"], follower.x)
     tap_strip(cell, follower.x, follower.right, well_bottom_tap, "ntap")
-    for column, net in zip(follower.columns, follower.diffusion):
-        if net == "SOURCE_CM":
-            column_strap(cell, column, well_bottom_tap + TAP / 2, follower_y + 0.1)
+    follower.strap_columns("SOURCE_CM", well_bottom_tap + TAP / 2, follower_y + 0.1)
 
     well(cell, replica_left.x, halves.gate_bottom, replica_right.right, triode_tap + TAP)
     well(cell, follower.x, well_bottom_tap, follower.right, halves.gate_bottom)
@@ -621,10 +645,7 @@ def draw_gm_fb():
         row = Row(cell, centre - row_length(tail_fingers, FEEDBACK_TAIL_LENGTH) / 2, y, "pmos",
                   FEEDBACK_TAIL_WIDTH, FEEDBACK_TAIL_LENGTH, diffusion, ["VBP"] * tail_fingers)
         row.join_gates()
-        tracks = row.diffusion_tracks(["SP", "SN", "SOURCE_CM"])
-        row.strap_diffusion(tracks, row.x, row.right)
-        gates = row.gate_tracks(["VBP"])
-        row.strap_gates(gates, row.x, row.right)
+        tracks, gates = row.strap(["SP", "SN", "SOURCE_CM"], ["VBP"])
         connect("SP", tracks["SP"], row.x)
         connect("SOURCE_CM", tracks["SOURCE_CM"], row.x)
         connect("SN", tracks["SN"], row.right)
@@ -635,9 +656,7 @@ def draw_gm_fb():
     upper, lower = tail_rows[-1], tail_rows[0]
     for tap_y in tail_taps:
         tap_strip(cell, upper.x, upper.right, tap_y, "ntap")
-    for column, net in zip(upper.columns, upper.diffusion):
-        if net == "VDD":
-            column_strap(cell, column, tail_taps[0] + TAP / 2, tail_taps[1] + TAP / 2)
+    upper.strap_columns("VDD", tail_taps[0] + TAP / 2, tail_taps[1] + TAP / 2)
     well(cell, lower.x, tail_taps[0], upper.right, tail_taps[1] + TAP)
 
     # PADS
@@ -649,19 +668,14 @@ def draw_gm_fb():
     height = pad_y + 2.0
     for net, level in jog_level.items():
         y = first_jog + level * TRACK_PITCH
-        spur(cell, y, pad_x[net], bus_x[net])
-        reach[net].append(y)
+        channel.reach(net, y, pad_x[net])
         rect(cell, METAL1, pad_x[net] - 0.15, y - TRACK / 2, pad_x[net] + 0.15, pad_y)
         via(cell, pad_x[net], y, 1, 2)
     rect(cell, METAL1, pad_x["VDD"] - 0.15, tail_taps[1] + TAP / 2, pad_x["VDD"] + 0.15, pad_y)
     rect(cell, METAL1, pad_x["VSS"] - 0.15, pad_y, pad_x["VSS"] + 0.15, height - TAP / 2)
     for net, x in pad_x.items():
-        via(cell, x, pad_y, 1, 3, size=1.0)
-        label(cell, METAL3, net, x, pad_y)
-
-    # SIDE CHANNELS
-    for net, levels in reach.items():
-        bus(cell, bus_x[net], min(levels) - TRACK / 2, max(levels) + TRACK / 2)
+        pad(cell, net, x, pad_y)
+    channel.draw()
 
     tap_ring(cell, 0.0, 0.0, width, height)
     cell.flatten()
@@ -683,48 +697,6 @@ METAL5_SPACE = 0.6
 # ROWS AND PADS
 ROW_TO_TIE = 0.6         # active top to the tie strip above
 TIE_TO_ROW = 1.7         # tie strip to the active above, with one gate track between
-PAD = 1.0                # port pad and the landings of the plate stacks
-
-
-# WIRING
-
-class Channel:
-    """Vertical metal1 buses side by side, one a net, that metal2 tracks reach from the left."""
-
-    def __init__(self, cell, x, nets):
-        self.cell = cell
-        self.x = {net: x + index * BUS_PITCH for index, net in enumerate(nets)}
-        self.span = {}
-        self.right = x + (len(nets) - 1) * BUS_PITCH + BUS / 2
-
-    def reach(self, net, y, x_from):
-        """A metal2 track at y from x_from to the bus of net, with a via1 on the bus."""
-        rect(self.cell, METAL2, x_from, y - TRACK / 2, self.x[net], y + TRACK / 2)
-        via(self.cell, self.x[net], y, 1, 2)
-        low, high = self.span.get(net, (y, y))
-        self.span[net] = (min(low, y), max(high, y))
-
-    def draw(self):
-        for net, (low, high) in self.span.items():
-            bus(self.cell, self.x[net], low - 0.25, high + 0.25)
-
-
-def riser(cell, x, y0, y1):
-    """A metal1 column from a metal2 track at y0 up to y1."""
-    via(cell, x, y0, 1, 2)
-    bus(cell, x, y0 - 0.25, y1)
-
-
-def pad(cell, net, x, y, lower=1):
-    via(cell, x, y, lower, 3, size=PAD)
-    label(cell, METAL3, net, x, y)
-
-
-def extend_columns(row, net, y0, y1):
-    """Runs the metal1 strips of the columns of net from y0 to y1, to a tie strip or a pad."""
-    for column, name in zip(row.columns, row.diffusion):
-        if name == net:
-            rect(row.cell, METAL1, column - STRIP / 2, y0, column + STRIP / 2, y1)
 
 
 def substrate_tie(cell, x1, y):
@@ -818,32 +790,23 @@ def draw_cmfb():
     height = snap(load_y + load_width + 2 * WELL_OVER_ACTIVE + TAP + 0.1)
     pad_y = height - 2.0
 
-    channel = Channel(cell, max(core_right, bias.right) + 1.0,
-                      ["TAILBIAS", "SOURCEP", "SOURCEN", "DSENSE", "VCMC", "FBP", "FBN", "VOCM"])
+    channel = Channel(cell, bus_row(max(core_right, bias.right) + 1.0,
+                                    ["TAILBIAS", "SOURCEP", "SOURCEN", "DSENSE", "VCMC", "FBP", "FBN", "VOCM"]))
     width = snap(channel.right + 1.0 + TAP)
 
     # TAIL WIRING
     for row in tails:
-        tracks = row.diffusion_tracks(["SOURCEP", "SOURCEN", "TAILBIAS"])
-        row.strap_diffusion(tracks, row.x, row.right)
-        for net, y in tracks.items():
+        tracks, gates = row.strap(["SOURCEP", "SOURCEN", "TAILBIAS"], ["TAILBIAS"])
+        for net, y in [*tracks.items(), *gates.items()]:
             channel.reach(net, y, row.right)
-        gates = row.gate_tracks(["TAILBIAS"])
-        row.strap_gates(gates, row.x, row.right)
-        channel.reach("TAILBIAS", gates["TAILBIAS"], row.right)
         top = row.y + row.width + ROW_TO_TIE
         substrate_tie(cell, core_right + 0.2, top)
-        extend_columns(row, "VSS", row.y - TIE_TO_ROW - TAP / 2, top + TAP / 2)
+        row.strap_columns("VSS", row.y - TIE_TO_ROW - TAP / 2, top + TAP / 2)
 
     # PAIR WIRING
     for row in quad:
-        tracks = row.diffusion_tracks(["VCMC", row.diffusion[1], "DSENSE"])
-        row.strap_diffusion(tracks, row.x, row.right)
-        for net, y in tracks.items():
-            channel.reach(net, y, row.right)
-        gates = row.gate_tracks(sorted(set(row.gates)))
-        row.strap_gates(gates, row.x, row.right)
-        for net, y in gates.items():
+        tracks, gates = row.strap(["VCMC", row.diffusion[1], "DSENSE"], sorted(set(row.gates)))
+        for net, y in [*tracks.items(), *gates.items()]:
             channel.reach(net, y, row.right)
         substrate_tie(cell, row.right + 0.2, row.y + row.width + ROW_TO_TIE)
 
@@ -865,7 +828,7 @@ def draw_cmfb():
     bias.strap_gates(bias_gate, bias.x, bias.right)
     tap_strip(cell, loads.x, bias.right, well_tie, "ntap")
     for row in (loads, bias):
-        extend_columns(row, "VDD", well_tie + TAP / 2, row.y + 0.1)
+        row.strap_columns("VDD", well_tie + TAP / 2, row.y + 0.1)
     well(cell, loads.x, well_tie, bias.right, load_y + load_width)
 
     # PADS
@@ -959,8 +922,8 @@ def draw_rt_stage():
     height = snap(load_y + load_width + 2 * WELL_OVER_ACTIVE + TAP + 0.1)
     pad_y = height - 2.0
 
-    channel = Channel(cell, core_right + 1.0,
-                      ["VDD", "LOADP", "LOADN", "VCP", "VCN", "OUTP", "OUTN", "FP", "FN", "REP", "VBN"])
+    channel = Channel(cell, bus_row(core_right + 1.0,
+                                    ["VDD", "LOADP", "LOADN", "VCP", "VCN", "OUTP", "OUTN", "FP", "FN", "REP", "VBN"]))
     width = snap(channel.right + 1.0 + TAP)
 
     # CAPACITOR WIRING
@@ -976,17 +939,12 @@ def draw_rt_stage():
     # SINK WIRING
     for row in rows:
         drains = [net for net in ("FP", "FN", "REP") if net in row.diffusion]
-        tracks = row.diffusion_tracks(drains)
-        row.strap_diffusion(tracks, row.x, row.right)
-        for net, y in tracks.items():
-            channel.reach(net, y, row.right)
-        gates = row.gate_tracks([row.gates[1]])
-        row.strap_gates(gates, row.x, row.right)
-        for net, y in gates.items():
+        tracks, gates = row.strap(drains, [row.gates[1]])
+        for net, y in [*tracks.items(), *gates.items()]:
             channel.reach(net, y, row.right)
         top = row.y + row.width + ROW_TO_TIE
         substrate_tie(cell, core_right + 0.2, row.y - TIE_TO_ROW - TAP)
-        extend_columns(row, "VSS", row.y - TIE_TO_ROW - TAP / 2, top + TAP / 2)
+        row.strap_columns("VSS", row.y - TIE_TO_ROW - TAP / 2, top + TAP / 2)
         for gate, net in zip(row.gate_centres, row.gates):
             if net == "VSS":
                 rect(cell, METAL1, gate - STRIP / 2, row.y - TIE_TO_ROW - TAP / 2, gate + STRIP / 2, row.y - 0.32)
@@ -1015,7 +973,7 @@ def draw_rt_stage():
     gates = loads.gate_tracks(["VBP", "VCMC"])
     loads.strap_gates(gates, loads.x, loads.right)
     tap_strip(cell, loads.x, loads.right, well_tie, "ntap")
-    extend_columns(loads, "VDD", well_tie + TAP / 2, load_y + 0.1)
+    loads.strap_columns("VDD", well_tie + TAP / 2, load_y + 0.1)
     well(cell, loads.x, well_tie, loads.right, load_y + load_width)
     via(cell, loads.right - 0.3, well_tie + TAP / 2, 1, 2)
     channel.reach("VDD", well_tie + TAP / 2, loads.right - 0.3)
