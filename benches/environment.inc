@@ -37,10 +37,20 @@ Cloadp OUTP 0 10p
 Cloadn OUTN 0 10p
 Vadc adc_track_ctl 0 dc {adc_track} pulse({adc_track} {adc_track*(1-adc_clocked)} 25u 100n 100n 24.8u 50u)
 Badc adc_reset_ctl 0 v=1-v(adc_track_ctl)
-Strackp OUTP adc_p adc_track_ctl 0 adc_switch
-Strackn OUTN adc_n adc_track_ctl 0 adc_switch
-Sresetp adc_p vocm_src adc_reset_ctl 0 adc_switch
-Sresetn adc_n vocm_src adc_reset_ctl 0 adc_switch
 Cadcp adc_p 0 2p
 Cadcn adc_n 0 2p
+
+* Clocked runs switch the capacitor with sw elements. ngspice leaves a sw element open in .ac and
+* .noise whatever its control, so unclocked runs hold it through conductances set by the same
+* control voltage, which the loop bench alters between track and reset.
+Bclocked_track clocked_track_ctl 0 v=adc_clocked*v(adc_track_ctl)
+Bclocked_reset clocked_reset_ctl 0 v=adc_clocked*v(adc_reset_ctl)
+Strackp OUTP adc_p clocked_track_ctl 0 adc_switch
+Strackn OUTN adc_n clocked_track_ctl 0 adc_switch
+Sresetp adc_p vocm_src clocked_reset_ctl 0 adc_switch
+Sresetn adc_n vocm_src clocked_reset_ctl 0 adc_switch
 .model adc_switch sw vt=0.5 vh=0.1 ron=1k roff=1e12
+Btrackp OUTP adc_p i=(1-adc_clocked)*v(OUTP,adc_p)*1m*v(adc_track_ctl)
+Btrackn OUTN adc_n i=(1-adc_clocked)*v(OUTN,adc_n)*1m*v(adc_track_ctl)
+Bresetp adc_p vocm_src i=(1-adc_clocked)*v(adc_p,vocm_src)*1m*v(adc_reset_ctl)
+Bresetn adc_n vocm_src i=(1-adc_clocked)*v(adc_n,vocm_src)*1m*v(adc_reset_ctl)

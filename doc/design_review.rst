@@ -38,8 +38,8 @@ block rows (``fb_...``, ``rt_...``, ``bias_...``) are the project's own rows in 
      - Layout pattern Msub Mmain Msub Msub Msub is 4:1, while every budget uses M = 3.
      - medium
      - 6:2 units a side, interdigitated; M is the one parameter ``m_split`` of gm_fb.
-     - LVS of the drawn gm_fb, once it is drawn (the layout is not built yet), and row
-       ``model_gain``.
+     - LVS of the drawn gm_fb (the ``gm_fb_unit_slip`` fault of ``signoff/pga_core.toml``),
+       and ``model_split`` of the model bench, which reads M from the drain currents.
    * - R4
      - The input pair is in moderate inversion at code 31, so the span and the top gain fall
        short of the weak-inversion estimate.
@@ -115,8 +115,11 @@ block rows (``fb_...``, ``rt_...``, ``bias_...``) are the project's own rows in 
      - Review of the drawn core. The model's circuit fault moves the model and the transistors
        alike, so it cannot fail ``model_gain``.
      - medium
-     - A project row on the model's smallest step, which the fault must fail.
-     - Not built yet: the model and its fault are listed in ``signoff/pending``.
+     - A project row on the model's smallest step, ``model_min_step`` (at least 0.1 dB), which
+       the fault must fail. ``tests/faults/bank_group_short.patch`` draws the 16-unit group of
+       gain_bias with 15 units, so codes 15 and 16 set the same tail current.
+     - The ``bank_group_short`` fault of ``signoff/pga.toml``. In a trial run at tt the step
+       fell from 0.259 to 0 dB while ``gain_error_db`` stayed at 0.033 dB.
    * - L4
      - Review of the drawn core. Block benches that read device internals void on an extracted
        netlist, whose devices are renumbered.

@@ -111,3 +111,41 @@ space above the shorter blocks. Area is reported, not bounded, so the core stays
   the shared MID node, so their centroids sit a third of a finger pitch apart; rt_stage's loads
   keep each side's centroid but the fixed and split loads of the two sides are up to one finger
   apart; and the metal2 feeds to some pads of rt_stage and cmfb pass over the PMOS load rows.
+
+## The ADC capacitor was missing from every small-signal run
+
+The first model run at tt put the closed-loop bandwidth at 38.0 kHz with 12 pF on each output,
+while the gain bench read 40.5 kHz at code 31. A gain run with the ADC capacitors raised from
+2 pF to 20 pF gave the same response, so they were never connected. ngspice's sw element stays
+open in .ac and .noise whatever its control voltage, and the benches had held the ADC in track
+through such a switch. The gain, loop, noise and cmrr rows had been measured with 10 pF loads.
+
+The clocked runs (thd, supply, function, powerup) keep the sw elements. Unclocked runs now hold
+the capacitor through behavioural conductances of 1 mS set by the same control voltage, which the
+loop bench still alters between track and reset. At tt the bandwidth fell from 41.0 to 36.6 kHz
+and the loop's crossover to 36.8 kHz, with the phase margins unchanged, while thd (-69.9 dB) and
+powerup (82.1 us) read as before (`signoff sim` of the eight amplifier benches at tt on the
+extracted core).
+
+## The first model missed the main distortion
+
+The first model read HD3 from the DC transfers of gm_in and gm_fb alone and gave -89 dB at
+0.8 Vpp and tt, against -69.9 dB on the transistors. Both stages compress, and in the closed loop
+their cubics nearly cancel. The distortion that remains comes from the mechanism of the first
+cmfb failure above: the output common mode moves with the swing, and gm_fb's triode gates follow
+VOCM, so the feedback transconductance moves with it.
+
+The rt_stage run now sweeps the differential output with the fold currents held balanced and
+records the common mode, and the gm_fb run sweeps the output over nine common-mode steps of 5 mV.
+The model reads the feedback transfer along the common mode that the outputs actually take, and
+also takes Gm_fb,main at the static common-mode error of cmfb (-1.7 to -3.3 mV). It now gives
+-69.7 dB against -69.9 dB at tt, and its gain error fell from 0.082 to 0.033 dB.
+
+## Mismatch steps of the model failed to converge at the cold corners
+
+The model moves one device parameter at a time and solves the operating point again. With a
+10 uS servo standing in for gm_fb, the rt_stage run lost its operating point at ff_cold, and at
+ss_cold after a first fix, in both cases through gmin and source stepping to a supply of zero.
+The servo is now 1 mS and the outputs, fold nodes and replica node get nodesets at their
+expected levels. All five corners converge, and the shifts are unchanged where both versions
+ran.
