@@ -197,7 +197,7 @@ def write_records(folder, result):
 def figures(result):
     model_db, transistor_db = result["model_db"], result["transistor_db"]
     at = list(AMPLITUDES).index(0.8)
-    return {
+    figures = {
         "gain_error_db": float(np.max(np.abs(model_db - transistor_db))),
         "model_min_step_db": float(np.min(amp.steps(model_db))),
         "model_top_db": float(model_db[31]),
@@ -216,6 +216,12 @@ def figures(result):
         "model_cout_pf": result["capacitance"] * 1e12,
         "model_common_mv": result["common"] * 1e3,
     }
+    for code in amp.CODES:
+        figures[f"model_law_error_code{code:02d}_db"] = float(model_db[code] - result["law_db"][code])
+    for amplitude, (hd2, hd3, _) in zip(AMPLITUDES, result["distortion"]):
+        figures[f"model_hd2_{amplitude * 1e3:.0f}mvpp_db"] = float(hd2)
+        figures[f"model_hd3_{amplitude * 1e3:.0f}mvpp_db"] = float(hd3)
+    return figures
 
 
 def main():

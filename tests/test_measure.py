@@ -107,3 +107,26 @@ def test_integrated_noise_outside_the_spectrum_fails(low, high):
     frequency = np.geomspace(0.01, 1e3, 61)
     with pytest.raises(MeasurementError):
         noise.integrated_rms(frequency, np.ones_like(frequency), low, high)
+
+
+# RECORDS WITH NOISE
+
+def test_thd_of_a_sine_in_seeded_noise():
+    time = np.linspace(0, 40e-3, 20001)
+    phase = 2 * np.pi * 100 * time
+    noise_floor = 1e-4 * np.random.default_rng(7).standard_normal(time.size)
+    signal = 0.4 * np.sin(phase) + 0.4e-3 * np.sin(3 * phase) + noise_floor
+    amplitudes = thd.harmonics(time, signal, 100, 4)
+    assert thd.thd_db(amplitudes) == pytest.approx(-60, abs=0.5)
+    assert 2 * amplitudes[0] == pytest.approx(0.8, rel=1e-3)
+
+
+def test_integrated_noise_of_a_seeded_white_record():
+    rate, count = 1e3, 2 ** 16
+    record = 50e-9 * np.sqrt(rate / 2) * np.random.default_rng(3).standard_normal(count)
+    frequency = np.fft.rfftfreq(count, 1 / rate)[1:]
+    density = np.sqrt(2 * np.abs(np.fft.rfft(record)[1:]) ** 2 / (rate * count))
+    blocks = frequency.size // 64
+    centres = frequency[:blocks * 64].reshape(blocks, 64).mean(axis=1)
+    smooth = np.sqrt(np.mean(density[:blocks * 64].reshape(blocks, 64) ** 2, axis=1))
+    assert noise.integrated_rms(centres, smooth, 1, 100) == pytest.approx(50e-9 * np.sqrt(99), rel=0.1)
