@@ -21,7 +21,7 @@ temp_ff_cold := -40
 process_ff_hot := ff
 temp_ff_hot := 125
 
-.PHONY: all venv tables sizing gds extracted picture main check test signoff pending crossings mismatch sweeps clean
+.PHONY: all venv tables sizing gds extracted picture main check test signoff pending crossings mismatch sweeps characterise clean datasheet
 
 all: sizing main
 
@@ -97,5 +97,40 @@ mismatch: extracted
 sweeps: crossings mismatch
 	$(PY) doc/sweeps.py build/sweeps --commit $$(git rev-parse --short HEAD) > doc/sweeps.md
 
+# Each run's exit status is kept beside its printout and every run is tried, so that the page
+# lists a failed run instead of make stopping before it is written.
+CHARACTERISE := build/characterise
+TEMPERATURES := tt_minus40,tt_minus15,tt_0,tt,tt_50,tt_75,tt_100,tt_125
+LOCKED := tt,ss_cold,ss_hot,ff_cold,ff_hot
+CHARACTERISE_SIM := signoff sim sweeps/characterise.toml
+
+characterise: extracted
+	rm -rf $(CHARACTERISE)
+	mkdir -p $(CHARACTERISE)
+	date +%s > $(CHARACTERISE)/start
+	$(CHARACTERISE_SIM) char_gain_temperature --corner $(TEMPERATURES) -j $(JOBS) --out $(CHARACTERISE)/gain_temperature | tee $(CHARACTERISE)/gain_temperature.txt; echo $$? > $(CHARACTERISE)/gain_temperature.status
+	$(CHARACTERISE_SIM) char_range --corner $(LOCKED) -j $(JOBS) --out $(CHARACTERISE)/range | tee $(CHARACTERISE)/range.txt; echo $$? > $(CHARACTERISE)/range.status
+	$(CHARACTERISE_SIM) char_psrr --corner tt --samples 30 -j $(JOBS) --out $(CHARACTERISE)/psrr | tee $(CHARACTERISE)/psrr.txt; echo $$? > $(CHARACTERISE)/psrr.status
+	$(CHARACTERISE_SIM) char_code_step --corner $(LOCKED) -j $(JOBS) --out $(CHARACTERISE)/code_step | tee $(CHARACTERISE)/code_step.txt; echo $$? > $(CHARACTERISE)/code_step.status
+	$(CHARACTERISE_SIM) char_overload --corner $(LOCKED) -j $(JOBS) --out $(CHARACTERISE)/overload | tee $(CHARACTERISE)/overload.txt; echo $$? > $(CHARACTERISE)/overload.status
+	$(CHARACTERISE_SIM) char_noise --corner $(LOCKED) -j $(JOBS) --out $(CHARACTERISE)/noise | tee $(CHARACTERISE)/noise.txt; echo $$? > $(CHARACTERISE)/noise.status
+	$(CHARACTERISE_SIM) char_response --corner $(LOCKED) -j $(JOBS) --out $(CHARACTERISE)/response | tee $(CHARACTERISE)/response.txt; echo $$? > $(CHARACTERISE)/response.status
+	$(CHARACTERISE_SIM) char_adc_kick --corner $(LOCKED) -j $(JOBS) --out $(CHARACTERISE)/adc_kick | tee $(CHARACTERISE)/adc_kick.txt; echo $$? > $(CHARACTERISE)/adc_kick.status
+	$(CHARACTERISE_SIM) model --corner $(LOCKED) -j $(JOBS) --out $(CHARACTERISE)/model | tee $(CHARACTERISE)/model.txt; echo $$? > $(CHARACTERISE)/model.status
+	$(CHARACTERISE_SIM) char_iref --corner $(LOCKED) -j $(JOBS) --out $(CHARACTERISE)/iref | tee $(CHARACTERISE)/iref.txt; echo $$? > $(CHARACTERISE)/iref.status
+	$(PY) doc/characterise.py $(CHARACTERISE) --commit $$(git describe --always --dirty) --jobs $(JOBS) \
+	    --plots doc/plots --output doc/characterisation.md
+
 clean:
 	rm -rf build
+
+# DATASHEET
+# RUN names the sign-off run in build/signoff, for example RUN="the clean-clone CI run of commit abc1234".
+CHARACTERISE_RUN ?= the last make characterise
+SWEEPS_RUN ?= the last make mismatch
+
+datasheet: venv
+	@test -n "$(RUN)" || { echo 'datasheet: name the sign-off run, for example RUN="the clean-clone CI run of commit abc1234"'; exit 1; }
+	$(PY) doc/datasheet.py --signoff build/signoff --characterise build/characterise --sweeps build/sweeps \
+	    --run "$(RUN)" --characterise-run "$(CHARACTERISE_RUN)" --sweeps-run "$(SWEEPS_RUN)" \
+	    --plots doc/plots --picture doc/pga_core.png --output doc/datasheet.md

@@ -1,0 +1,15 @@
+PGA input-referred noise spectrum at code 31 from 0.1 Hz to 100 kHz
+.include ../circuits/pga.spice
+.param code=31 code_after=31 code_time=1 acp=1 acn=0 amp=0 freq=1k
+.param ramp=0 adc_track=1 adc_clocked=0
+.include environment.inc
+
+Xdut VDD 0 INP INN OUTP OUTN VOCM IREF G4 G3 G2 G1 G0 pga
+
+.control
+optran 1 1 1 0 10u 0
+noise v(outp,outn) vsigp dec 20 0.1 100k
+setplot noise1
+wrdata noise_spectrum.txt inoise_spectrum
+.endc
+.end
