@@ -9,7 +9,8 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 def table(rows):
     """Markdown table of sign-off runs' values.csv: a row each, a column each corner. Mismatch
     rows show their statistic, or the worst sample, at the corner they ran at. A row's netlist
-    column may be replaced by the label of the configuration it came from."""
+    column may be replaced by the label of the configuration it came from. Rows of the model's own
+    figures say so, whatever their configuration."""
     values, units, netlists, order = defaultdict(dict), {}, {}, []
     for row in rows:
         name, where, value = row["row"], row["where"], float(row["value"])
@@ -17,6 +18,8 @@ def table(rows):
         if name not in order:
             order.append(name)
         units[name], netlists[name] = row["unit"], row.get("label") or row["netlist"]
+        if name.startswith("model_"):
+            netlists[name] = "model"
         if "sample" in where and "sigma" not in where:
             worst = values[name].get(corner)
             values[name][corner] = value if worst is None else min(worst, value)
