@@ -14,7 +14,7 @@ from measure.band_noise import density_at  # noqa: E402
 from measure.drift import gain_drift  # noqa: E402
 from measure.noise import integrated_rms  # noqa: E402
 from measure.response import CODES as RESPONSE_CODES  # noqa: E402
-from measure.waves import MeasurementError, read_columns  # noqa: E402
+from measure.waves import MeasurementError, printed_figures, read_columns  # noqa: E402
 
 CONFIG = "sweeps/characterise.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
@@ -48,7 +48,6 @@ RUNS = {
 }
 BLOCKS = ["gm_in", "gm_fb", "rt_stage", "cmfb"]
 
-FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
 TROUBLE = re.compile(r"\berrors?\b|exited with|no line|time-?out|timed out", re.I)
 
 
@@ -59,28 +58,13 @@ def command(run, root, jobs):
     return text + f" -j {jobs} --out {root}/{run}"
 
 
-def read_figures(folder):
-    """Figures that a run printed as 'name = number' in its ngspice log, its post script's log or
-    its command's log."""
-    figures = {}
-    for name in ("run.log", "post.log", "command.log"):
-        log = Path(folder, name)
-        if log.is_file():
-            for key, value in FIGURE_LINE.findall(log.read_text(errors="replace")):
-                try:
-                    figures[key] = float(value)
-                except ValueError:
-                    pass
-    return figures
-
-
 def collect(root, run):
     """Figures of each corner or sample of a run, and the figures that each one lacks."""
     bench, corners, samples, expected = RUNS[run]
     names = [f"{corner}_sample_{index}" for corner in corners for index in range(1, samples + 1)] if samples else corners
     results, missing = {}, {}
     for name in names:
-        figures = read_figures(Path(root, run, "spec", bench, name))
+        figures = printed_figures(Path(root, run, "spec", bench, name))
         results[name] = figures
         absent = [figure for figure in expected if not np.isfinite(figures.get(figure, np.nan))]
         if absent:

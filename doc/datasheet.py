@@ -22,6 +22,7 @@ from measure import step, thd  # noqa: E402
 from measure.adc_kick import BITS, FULL_SCALE, LSB  # noqa: E402
 from measure.response import CODES as RESPONSE_CODES  # noqa: E402
 from measure.response import read_response  # noqa: E402
+from measure import waves  # noqa: E402
 from measure.waves import MeasurementError, read_columns  # noqa: E402
 from model.bench import bank_base  # noqa: E402
 from model.runs import RunError  # noqa: E402
@@ -38,7 +39,6 @@ PLOT_BYTES = 60_000
 OWN_PLOTS = ["gain_code.png", "response.png", "thd_spectrum.png", "startup.png"]
 CHARACTERISATION_PLOTS = ["noise_spectrum.png", "gain_temperature.png"]
 CHARACTERISE_CONFIGURATION = ROOT / "sweeps" / "characterise.toml"
-FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 # characterisation run: bench
@@ -173,16 +173,7 @@ def printed_figures(folder):
     folder = Path(folder)
     if not folder.is_dir():
         raise DatasheetError(f"{folder}: no such run folder")
-    figures = {}
-    for name in ("run.log", "post.log", "command.log"):
-        log = Path(folder, name)
-        if log.is_file():
-            for key, value in FIGURE_LINE.findall(log.read_text(errors="replace")):
-                try:
-                    figures[key] = float(value)
-                except ValueError:
-                    pass
-    return figures
+    return waves.printed_figures(folder)
 
 
 def figure(figures, name, where):

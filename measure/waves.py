@@ -1,6 +1,10 @@
+import re
 from pathlib import Path
 
 import numpy as np
+
+
+FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
 
 
 class MeasurementError(Exception):
@@ -31,3 +35,18 @@ def read_columns(path, count):
 def check_end(time, stop, path):
     if time[-1] < stop * (1 - 1e-6):
         raise MeasurementError(f"{path}: the run ends at {time[-1]:g} s, before {stop:g} s")
+
+
+def printed_figures(folder):
+    """Figures that a run printed as 'name = number' in its ngspice log, its post script's log or
+    its command's log."""
+    figures = {}
+    for name in ("run.log", "post.log", "command.log"):
+        log = Path(folder, name)
+        if log.is_file():
+            for key, value in FIGURE_LINE.findall(log.read_text(errors="replace")):
+                try:
+                    figures[key] = float(value)
+                except ValueError:
+                    pass
+    return figures

@@ -35,7 +35,7 @@ through a bank of 3 + 31 - code switched diode units, so A(code) = A(31) * 3 / (
 ```
 
 gm_in, gm_fb, rt_stage and cmfb are drawn as one core cell, pga_core, which pga_open wires to
-gain_bias; gain_bias stays a schematic.
+gain_bias; gain_bias stays a schematic. The IP's datasheet is doc/datasheet.md.
 
 | Pin | Direction | Description |
 |---|---|---|
@@ -50,27 +50,30 @@ gain_bias; gain_bias stays a schematic.
 ## Results
 
 The table below was made by `doc/results_table.py` from the `spec/values.csv` files of the
-clean-clone CI run of commit 6a0363a (2026-12-19, `make check`, verdicts SIGNOFF OPEN for
-signoff/pga.toml, SIGNOFF PASS for signoff/pga_core.toml and signoff/blocks.toml).
+clean-clone CI run of commit 6e9e136 (2026-12-20, `make check`, SIGNOFF PASS for all three
+configurations).
 
 - Rows marked "extracted core" simulate the whole amplifier with the drawn core (gm_in, gm_fb,
   rt_stage, cmfb and the straps between them) from its extraction, with parallel fingers merged,
   and gain_bias as a schematic with estimated wire loads. Mismatch rows ran 30 fixed-seed samples
   at tt.
+- Rows marked "model" are figures of the model bench. model_gain is the model's largest gain
+  error against the extracted core over the 32 codes, and model_min_step is the model's own
+  smallest step.
 - Rows marked "extracted cell" (gm_in_transconductance to pga_core_gain) are the project's own
   rows of signoff/pga_core.toml, each on a bench that holds one drawn cell from Magic's extraction.
 - Rows marked "schematic" (fb_triode_overdrive down) are the project's own block rows of
   signoff/blocks.toml. They read device internals, which an extraction renumbers.
 
-The limits of the project's own rows are design targets. The row model_gain has no figure,
-because the model is not built yet.
+The limits of the project's own rows (model_min_step and the cell and block rows) are design
+targets.
 
 | Row | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | From |
 |---|---|---|---|---|---|---|---|
 | gain_top | dB | 41 | 42.05 | 39.85 | 42.01 | 39.78 | extracted core |
 | gain_span | dB | 20.71 | 20.48 | 20.96 | 20.51 | 20.99 | extracted core |
-| gain_monotonic | dB | 0.2594 | 0.2581 | 0.2621 | 0.2582 | 0.2623 | extracted core |
-| bandwidth | kHz | 41.01 | 44.63 | 32.74 | 49.42 | 36.22 | extracted core |
+| gain_monotonic | dB | 0.2593 | 0.2581 | 0.2621 | 0.2582 | 0.2623 | extracted core |
+| bandwidth | kHz | 36.63 | 40.01 | 29.36 | 43.98 | 32.23 | extracted core |
 | thd_top | dB | -69.9 | -66.6 | -71.39 | -68.24 | -73.31 | extracted core |
 | thd_top_stretch | dB | -69.9 | -66.6 | -71.39 | -68.24 | -73.31 | extracted core |
 | noise_top | nV/rtHz | 18.81 | 15.96 | 24.44 | 15.01 | 23.23 | extracted core |
@@ -83,6 +86,8 @@ because the model is not built yet.
 | supply_current | uA | 145.8 |  |  |  |  | extracted core |
 | function_typical | dB | 40.93 |  |  |  |  | extracted core |
 | function | dB | 40.93 | 41.98 | 39.75 | 41.94 | 39.69 | extracted core |
+| model_gain | dB | 0.03331 | 0.04298 | 0.0232 | 0.04016 | 0.02117 | model |
+| model_min_step | dB | 0.2594 | 0.2582 | 0.2621 | 0.2583 | 0.2623 | model |
 | gm_in_transconductance | uS | 486.6 | 620.1 | 352.3 | 635.1 | 359.4 | extracted cell |
 | gm_fb_linearity | % | 0.2099 | 0.3592 | 0.1395 | 0.3066 | 0.06654 | extracted cell |
 | rt_stage_capacitance | pF | 3.082 | 3.381 | 3.383 | 2.781 | 2.784 | extracted cell |
@@ -97,15 +102,67 @@ because the model is not built yet.
 | rt_headroom | V | 0.2442 | 0.2195 | 0.2645 | 0.2169 | 0.2821 | schematic |
 | rt_pm_cm | deg | 71.98 | 73.05 | 72.56 | 71.79 | 71.25 | schematic |
 
-Against the schematic run of commit 75ab212, the lowest bandwidth fell from 33.6 to 32.7 kHz
-(ss_hot) and the lowest common-mode phase margin from 72.3 to 70.9 degrees (ff_hot) on
-extraction, and no row lost more than 5% of its margin. Runs of the same commit outside CI are recorded in doc/sweeps.md: offset and CMRR over 300
-samples at tt and 30 at ss_hot and ff_cold, the gain steps over 30 samples, and eight crossed
-corners, where every row was met.
+The bandwidth is lower than in the run of commit 6a0363a (29.4 against 32.7 kHz at ss_hot),
+because the ADC's 2 pF sampling capacitor now loads the outputs in every small-signal run. Before,
+ngspice's sw element left it open in .ac and .noise (see doc/design_notes.md). The transient rows
+are unchanged. Runs outside CI are recorded in doc/sweeps.md (offset and CMRR over 300 samples at
+tt and 30 at ss_hot and ff_cold, the gain steps over 30 samples, and eight crossed corners, where
+every row was met) and in doc/characterisation.md.
 
-That CI run took 191 s of wall time and 14.4 CPU-minutes (`time bash .ci/run` on 8 cores), well
-inside the 90 CPU-minutes that `make check` may take. The longest bench is thd, 29 to 33 s a
-corner, for 2 ms of settling and one analysed 10 ms period with the ADC switching every 25 us.
+That CI run took 340 s of wall time and 24.8 CPU-minutes (`time bash .ci/run` on 8 cores), well
+inside the 90 CPU-minutes that `make check` may take. The model bench is the longest, about 80 s
+of CPU a corner, and its planted fault runs it again at each corner. The thd bench takes 29 to
+33 s a corner, for 2 ms of settling and one analysed 10 ms period with the ADC switching every
+25 us.
+
+## Model
+
+`model/` is a numpy and scipy model of the amplifier. The command bench `model` of
+signoff/pga.toml runs it at each corner. It simulates the blocks alone through the sign-off's
+header and netlist (decks in benches/model), takes its parameters from those runs, and then
+simulates the whole amplifier's gain at the 32 codes to compare.
+
+| Parameter | Block run |
+|---|---|
+| Gm_in at each code | gain_bias with gm_in, .op and .ac at 100 Hz at each of the 32 codes |
+| Gm_fb,main, its transfer over the swing, M | gain_bias with gm_fb, .dc over +/-0.6 V of differential output at nine common-mode steps, .ac |
+| Rt and C_out, the common mode over the swing | gain_bias, rt_stage and cmfb with the fold currents of the other two runs, .ac and .dc |
+| Noise of each block | .noise from 0.1 Hz to 100 kHz, fitted as white plus flicker, and each device at 1 kHz |
+| Offset | each device's threshold, mobility factor, length and width moved in turn, scaled by the kit's mismatch coefficients |
+
+gm_in and gm_fb first run at guessed fold-node voltages, and run again at those that the
+rt_stage run sets. The model then computes
+
+    A(code, f) = Gm_in(code) Zt(f) / (1 + Gm_fb,main Zt(f)),   Zt = 1 / (1/Rt + j 2 pi f C_out)
+
+with C_out the stage's own capacitance plus the 12 pF of the bench's load and ADC. Distortion
+comes from closing the loop on the two DC transfers, with gm_fb read along the output common mode
+that cmfb actually leaves. The input noise is S_in + (S_fb + S_rt) / Gm_in^2, and the offset sigma
+is the root sum of each device's shift over Gm_in at code 31. The bench prints gain_error_db, the
+largest difference from the transistors' gain over the codes, and the model's own figures, all
+named model_*: the smallest step, each code's error against A(31) 3 / (34 - code), HD2 and HD3 at
+six amplitudes, the 0.1 to 10 Hz noise, the offset sigma, the bandwidth, Rt, C_out and M.
+
+| Figure (clean-clone CI run of commit 6e9e136) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Gain error against the extracted core (dB) | 0.033 | 0.043 | 0.023 | 0.040 | 0.021 |
+| Smallest step, model (dB) | 0.259 | 0.258 | 0.262 | 0.258 | 0.262 |
+| Largest error against the code law, model (dB) | 0.33 | 0.55 | 0.15 | 0.52 | 0.13 |
+| THD at 0.8 Vpp, model / extracted core (dB) | -69.7 / -69.9 | -66.7 / -66.6 | -71.5 / -71.4 | -68.0 / -68.2 | -73.1 / -73.3 |
+| Noise at 1 kHz, model / extracted core (nV/rtHz) | 18.6 / 18.8 | 15.8 / 16.0 | 24.2 / 24.4 | 14.8 / 15.0 | 23.0 / 23.2 |
+| Noise 0.1 to 10 Hz, model (nV rms) | 1763 | 1564 | 2200 | 1450 | 2049 |
+| Offset sigma, model (mV) | 0.444 | 0.397 | 0.431 | 0.469 | 0.507 |
+
+The 300-sample run at tt gave an offset sigma of 0.458 mV (doc/sweeps.md), 3% above the model's
+estimate. Most of the offset comes from the input pair's length mismatch, because the kit draws a
+3 nm length shift per device whatever its width. The 0.1 to 10 Hz noise of the transistors
+(`make characterise`) agrees with the model's to 0.1%. The model's bandwidth is 3 to 4% above the
+transistors', because it takes no account of the extracted core's wiring.
+
+The bank_group_short fault draws the 16-unit group of the gain bank with 15 units, so codes 15
+and 16 set the same tail current. The CI run caught it on model_min_step, which read 0 dB at all
+five corners. In a `signoff sim` run of the patched copy at tt, gain_error_db stayed at 0.033 dB,
+because the model reads Gm_in per code from the patched bank.
 
 ## Layout
 
@@ -152,24 +209,29 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on the pending
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/pga.toml | models | Every locked row on the whole amplifier with the extracted core, and the cmfb_reversed fault |
+| signoff/pga.toml | models | Every locked row on the whole amplifier with the extracted core, the model bench with model_gain and model_min_step, and the cmfb_reversed and bank_group_short faults |
 | signoff/pga_core.toml | analog | DRC, LVS and extraction of the four blocks and pga_core, one row a cell, and the gm_fb_unit_slip fault |
 | signoff/blocks.toml | models | The project's block rows that read device internals, on the schematics |
 
 `make crossings` and `make mismatch` run the sweeps that are too long for CI, and `make sweeps`
-writes doc/sweeps.md from them. Both together took 6 min 5 s of wall time and 32 CPU-minutes with
-JOBS=6 on 8 cores.
+writes doc/sweeps.md from them. Both together took 7 min 55 s of wall time and 29 CPU-minutes with
+JOBS=4 on 8 cores. `make characterise` runs the characterisation (gain over temperature, linear
+range, supply rejection, frequency response, code change, overload, ADC kick, IREF and noise, with
+the model at the five corners) and writes doc/characterisation.md, in 3 min 15 s and 12
+CPU-minutes with JOBS=6. `make datasheet RUN="..."` writes doc/datasheet.md and its plots from a
+sign-off run in build/signoff, the characterisation and the mismatch sweep.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits | One SPICE subcircuit a block, pga_core, pga_open and pga |
-| benches | ngspice decks of the amplifier and of single blocks, and the board around the pins |
-| measure | THD, settling time and integrated noise from bench records |
+| benches | ngspice decks of the amplifier and of single blocks, the board around the pins, and the model's block runs (benches/model) |
+| measure | THD, settling, noise, linear range, response, recovery and ADC kick from bench records |
+| model | The numpy and scipy model and its command bench |
 | sizing | gm/ID sweep deck and the table of the devices as built |
 | layout | The core's drawing script and the finger merge of its extraction |
-| sweeps | Configurations of the crossed-corner and mismatch sweeps |
+| sweeps | Configurations of the crossed-corner, mismatch and characterisation runs |
 | signoff | Sign-off configuration, the locked limits and the pending list |
-| doc | Design review table, design notes, sweep results and the core picture, with their generators |
+| doc | Datasheet, characterisation, design review table, design notes, sweep results, plots and the core picture, with their generators |
 | tests | pytest cases, their inputs and the planted faults |
