@@ -149,3 +149,22 @@ ss_cold after a first fix, in both cases through gmin and source stepping to a s
 The servo is now 1 mS and the outputs, fold nodes and replica node get nodesets at their
 expected levels. All five corners converge, and the shifts are unchanged where both versions
 ran.
+
+## Limits found by the characterisation
+
+The characterisation (`make characterise` on commit e21f596, doc/characterisation.md) found no
+miss of the specification, but five limits that a user of the IP must know. Each is in the
+datasheet's application notes, and none was designed out.
+
+- At code 0 the output leaves 1% of its small-signal gain at 72 to 100 mV, far below the 0.4 V
+  peak of full scale. The input pair runs on about 3.5 uA of tail there and is not degenerated, so
+  its own range (6 to 11 mV at the input) sets the limit. THD is specified at code 31 alone.
+- A change from code 0 to 31 moves the output common mode by up to 0.30 V for about 3 us, while
+  the bank's VTAIL settles, and the output settles to 1% in 18 to 26 us.
+- With 25 us of track, the ADC's kick has settled to -2.1 LSB of a 12-bit converter at ss_hot,
+  the corner of the lowest bandwidth (29.4 kHz), and to -0.7 LSB at tt.
+- The gain drifts by -0.15 %/C at code 31 (2.2 dB from -40 to 125 C). The pair's gm/ID near weak
+  inversion falls roughly as 1/T, and the degenerated Gm_fb moves less. The architecture expected
+  this drift and sized the top gain at 41 dB for it, and a user needs a temperature calibration.
+- A 10% error of IREF moves the gain by about 0.4 dB and the bandwidth by 5%, because Gm_fb
+  grows more slowly with the reference than Gm_in.
