@@ -33,6 +33,7 @@ Rg0 code0 G0 1k
 * LOADS AND ADC INPUT
 * Each output drives 10 pF and a 2 pF sampling capacitor that tracks for the first half of
 * each 50 us period and is reset to VOCM for the second half.
+.param adc_switch_ohm=1k
 Cloadp OUTP 0 10p
 Cloadn OUTN 0 10p
 Vadc adc_track_ctl 0 dc {adc_track} pulse({adc_track} {adc_track*(1-adc_clocked)} 25u 100n 100n 24.8u 50u)
@@ -49,8 +50,8 @@ Strackp OUTP adc_p clocked_track_ctl 0 adc_switch
 Strackn OUTN adc_n clocked_track_ctl 0 adc_switch
 Sresetp adc_p vocm_src clocked_reset_ctl 0 adc_switch
 Sresetn adc_n vocm_src clocked_reset_ctl 0 adc_switch
-.model adc_switch sw vt=0.5 vh=0.1 ron=1k roff=1e12
-Btrackp OUTP adc_p i=(1-adc_clocked)*v(OUTP,adc_p)*1m*v(adc_track_ctl)
-Btrackn OUTN adc_n i=(1-adc_clocked)*v(OUTN,adc_n)*1m*v(adc_track_ctl)
-Bresetp adc_p vocm_src i=(1-adc_clocked)*v(adc_p,vocm_src)*1m*v(adc_reset_ctl)
-Bresetn adc_n vocm_src i=(1-adc_clocked)*v(adc_n,vocm_src)*1m*v(adc_reset_ctl)
+.model adc_switch sw vt=0.5 vh=0.1 ron={adc_switch_ohm} roff=1e12
+Btrackp OUTP adc_p i=(1-adc_clocked)*v(OUTP,adc_p)/adc_switch_ohm*v(adc_track_ctl)
+Btrackn OUTN adc_n i=(1-adc_clocked)*v(OUTN,adc_n)/adc_switch_ohm*v(adc_track_ctl)
+Bresetp adc_p vocm_src i=(1-adc_clocked)*v(adc_p,vocm_src)/adc_switch_ohm*v(adc_reset_ctl)
+Bresetn adc_n vocm_src i=(1-adc_clocked)*v(adc_n,vocm_src)/adc_switch_ohm*v(adc_reset_ctl)

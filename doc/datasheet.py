@@ -79,7 +79,7 @@ def board(path):
             value = parts[4] if parts[3].lower() == "dc" else parts[3]
             values[parts[0].lower()] = value
     pulse = re.search(r"^Vadc\s.*?pulse\((.*)\)\s*$", text, re.M | re.I)
-    switch = re.search(r"^\.model\s+adc_switch\s.*?\bron=(\S+)", text, re.M | re.I)
+    switch = re.search(r"^\.param\s+adc_switch_ohm\s*=\s*(\S+)", text, re.M | re.I)
     ramp = re.search(r"^Vdd\s.*?pwl\(\s*\S+\s+\S+\s+(\S+)", text, re.M | re.I)
     names = ["cloadp", "cadcp", "rocm", "rbr1", "iref", "rref", "rg0"]
     absent = [name for name in names if name not in values]

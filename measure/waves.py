@@ -11,8 +11,9 @@ class MeasurementError(Exception):
     pass
 
 
-def read_columns(path, count):
-    """Columns of an ngspice wrdata file, one (time, value) pair a vector."""
+def read_columns(path, count, rising=True):
+    """Columns of an ngspice wrdata file, one (time, value) pair a vector. A nested sweep repeats
+    its scale, so rising=False lets it fall back."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
@@ -27,7 +28,7 @@ def read_columns(path, count):
     if not np.all(np.isfinite(table)):
         raise MeasurementError(f"{path}: holds values that are not numbers")
     time = table[:, 0]
-    if np.any(np.diff(time) <= 0):
+    if rising and np.any(np.diff(time) <= 0):
         raise MeasurementError(f"{path}: time does not increase")
     return time, [table[:, 2 * index + 1] for index in range(count)]
 

@@ -45,17 +45,17 @@ def bank_base(netlist):
 # BLOCK RUNS
 
 def block_runs(folder):
-    """gm_in over the codes, gm_fb and rt_stage with cmfb, in two passes so that gm_in and gm_fb see
-    the fold and replica voltages that the rt_stage run sets."""
-    fold, replica = FOLD_GUESS, REPLICA_GUESS
-    for _ in range(2):
-        gm_in = folder.run("gm_in.sp", fold=fold, replica=replica)
-        gm_fb = folder.run("gm_fb.sp", fold=fold)
-        tail, replica_current = series(gm_in, "tail", 32), series(gm_in, "replica", 32)
-        fold_current = tail[31] / 2 + gm_fb["main"][0]
-        rt = folder.run("rt_stage.sp", fold=fold, replica=replica, fold_current=fold_current,
-                        replica_current=replica_current[31])
-        fold, replica = rt["fold"][0], rt["replica"][0]
+    """gm_in over the codes, gm_fb, and rt_stage with cmfb. gm_in and gm_fb run first at guessed
+    fold and replica voltages for the currents that rt_stage takes, and again at the voltages that
+    the rt_stage run sets."""
+    gm_in = folder.run("gm_in.sp", fold=FOLD_GUESS, replica=REPLICA_GUESS)
+    gm_fb = folder.run("gm_fb.sp", fold=FOLD_GUESS)
+    fold_current = series(gm_in, "tail", 32)[31] / 2 + gm_fb["main"][0]
+    rt = folder.run("rt_stage.sp", fold=FOLD_GUESS, replica=REPLICA_GUESS, fold_current=fold_current,
+                    replica_current=series(gm_in, "replica", 32)[31])
+    fold, replica = rt["fold"][0], rt["replica"][0]
+    gm_in = folder.run("gm_in.sp", fold=fold, replica=replica)
+    gm_fb = folder.run("gm_fb.sp", fold=fold)
     return gm_in, gm_fb, rt, fold, replica
 
 

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from measure.waves import MeasurementError, read_columns
+
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 SHARED = [ROOT / "circuits" / "pga.spice", ROOT / "circuits" / "pga_open.spice", ROOT / "benches" / "environment.inc"]
@@ -98,16 +100,10 @@ def parse_device_noise(text, source="log"):
 
 def read_table(path, count):
     """An ngspice wrdata file of count vectors on one scale, as (scale, [vectors])."""
-    path = Path(path)
-    if not path.is_file():
-        raise RunError(f"{path}: no such file")
     try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise RunError(f"{path}: unreadable ({error})") from None
-    if table.shape[0] < 2 or table.shape[1] != 2 * count or not np.all(np.isfinite(table)):
-        raise RunError(f"{path}: expected {2 * count} columns of numbers, found shape {table.shape}")
-    return table[:, 0], [table[:, 2 * index + 1] for index in range(count)]
+        return read_columns(path, count, rising=False)
+    except MeasurementError as error:
+        raise RunError(str(error)) from None
 
 
 def series(values, name, count):

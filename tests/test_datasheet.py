@@ -21,7 +21,8 @@ Rg0 code0 G0 1k
 Cloadp OUTP 0 10p
 Vadc adc_track_ctl 0 dc {adc_track} pulse({adc_track} {adc_track*(1-adc_clocked)} 25u 100n 100n 24.8u 50u)
 Cadcp adc_p 0 2p
-.model adc_switch sw vt=0.5 vh=0.1 ron=1k roff=1e12
+.param adc_switch_ohm=1k
+.model adc_switch sw vt=0.5 vh=0.1 ron={adc_switch_ohm} roff=1e12
 """
 
 
@@ -52,7 +53,7 @@ def test_board_values(tmp_path):
         "vocm_ohm": 1e3, "arm_ohm": 350.0, "iref_a": 5e-6, "iref_shunt_ohm": 1e8, "code_ohm": 1e3, "ramp_s": 100e-6})
 
 
-@pytest.mark.parametrize("removed", ["Cloadp", "Vadc", ".model", "Vdd"])
+@pytest.mark.parametrize("removed", ["Cloadp", "Vadc", ".param adc_switch_ohm", "Vdd"])
 def test_a_board_without_an_element_fails(tmp_path, removed):
     text = "\n".join(line for line in BOARD.splitlines() if not line.startswith(removed))
     with pytest.raises(DatasheetError, match="no "):
