@@ -119,7 +119,7 @@ block rows (``fb_...``, ``rt_...``, ``bias_...``) are the project's own rows in 
        the fault must fail. ``tests/faults/bank_group_short.patch`` draws the 16-unit group of
        gain_bias with 15 units, so codes 15 and 16 set the same tail current.
      - The ``bank_group_short`` fault of ``signoff/pga.toml``. In the clean-clone CI run of
-       commit 6e9e136 the model's smallest step read 0 dB at all five corners. In a ``signoff
+       commit e6c6d37 the model's smallest step read 0 dB at all five corners. In a ``signoff
        sim`` run of the patched copy at tt, ``gain_error_db`` stayed at 0.033 dB.
    * - L4
      - Review of the drawn core. Block benches that read device internals void on an extracted

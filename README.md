@@ -50,7 +50,7 @@ gain_bias; gain_bias stays a schematic. The IP's datasheet is doc/datasheet.md.
 ## Results
 
 The table below was made by `doc/results_table.py` from the `spec/values.csv` files of the
-clean-clone CI run of commit 6e9e136 (2026-12-20, `make check`, SIGNOFF PASS for all three
+clean-clone CI run of commit e6c6d37 (2026-12-20, `make check`, SIGNOFF PASS for all three
 configurations).
 
 - Rows marked "extracted core" simulate the whole amplifier with the drawn core (gm_in, gm_fb,
@@ -86,7 +86,7 @@ targets.
 | supply_current | uA | 145.8 |  |  |  |  | extracted core |
 | function_typical | dB | 40.93 |  |  |  |  | extracted core |
 | function | dB | 40.93 | 41.98 | 39.75 | 41.94 | 39.69 | extracted core |
-| model_gain | dB | 0.03331 | 0.04298 | 0.0232 | 0.04016 | 0.02117 | model |
+| model_gain | dB | 0.03295 | 0.04191 | 0.02454 | 0.03892 | 0.022 | model |
 | model_min_step | dB | 0.2594 | 0.2582 | 0.2621 | 0.2583 | 0.2623 | model |
 | gm_in_transconductance | uS | 486.6 | 620.1 | 352.3 | 635.1 | 359.4 | extracted cell |
 | gm_fb_linearity | % | 0.2099 | 0.3592 | 0.1395 | 0.3066 | 0.06654 | extracted cell |
@@ -109,8 +109,8 @@ are unchanged. Runs outside CI are recorded in doc/sweeps.md (offset and CMRR ov
 tt and 30 at ss_hot and ff_cold, the gain steps over 30 samples, and eight crossed corners, where
 every row was met) and in doc/characterisation.md.
 
-That CI run took 340 s of wall time and 24.8 CPU-minutes (`time bash .ci/run` on 8 cores), well
-inside the 90 CPU-minutes that `make check` may take. The model bench is the longest, about 80 s
+That CI run took 308 s of wall time and 21.6 CPU-minutes (`time bash .ci/run` on 8 cores), well
+inside the 90 CPU-minutes that `make check` may take. The model bench is the longest, about 55 s
 of CPU a corner, and its planted fault runs it again at each corner. The thd bench takes 29 to
 33 s a corner, for 2 ms of settling and one analysed 10 ms period with the ADC switching every
 25 us.
@@ -130,8 +130,8 @@ simulates the whole amplifier's gain at the 32 codes to compare.
 | Noise of each block | .noise from 0.1 Hz to 100 kHz, fitted as white plus flicker, and each device at 1 kHz |
 | Offset | each device's threshold, mobility factor, length and width moved in turn, scaled by the kit's mismatch coefficients |
 
-gm_in and gm_fb first run at guessed fold-node voltages, and run again at those that the
-rt_stage run sets. The model then computes
+gm_in and gm_fb first run at guessed fold-node voltages for the currents that rt_stage takes, and
+run again at the voltages that the rt_stage run sets. The model then computes
 
     A(code, f) = Gm_in(code) Zt(f) / (1 + Gm_fb,main Zt(f)),   Zt = 1 / (1/Rt + j 2 pi f C_out)
 
@@ -143,12 +143,12 @@ largest difference from the transistors' gain over the codes, and the model's ow
 named model_*: the smallest step, each code's error against A(31) 3 / (34 - code), HD2 and HD3 at
 six amplitudes, the 0.1 to 10 Hz noise, the offset sigma, the bandwidth, Rt, C_out and M.
 
-| Figure (clean-clone CI run of commit 6e9e136) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| Figure (clean-clone CI run of commit e6c6d37) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Gain error against the extracted core (dB) | 0.033 | 0.043 | 0.023 | 0.040 | 0.021 |
+| Gain error against the extracted core (dB) | 0.033 | 0.042 | 0.025 | 0.039 | 0.022 |
 | Smallest step, model (dB) | 0.259 | 0.258 | 0.262 | 0.258 | 0.262 |
 | Largest error against the code law, model (dB) | 0.33 | 0.55 | 0.15 | 0.52 | 0.13 |
-| THD at 0.8 Vpp, model / extracted core (dB) | -69.7 / -69.9 | -66.7 / -66.6 | -71.5 / -71.4 | -68.0 / -68.2 | -73.1 / -73.3 |
+| THD at 0.8 Vpp, model / extracted core (dB) | -69.6 / -69.9 | -66.5 / -66.6 | -71.6 / -71.4 | -67.8 / -68.2 | -73.2 / -73.3 |
 | Noise at 1 kHz, model / extracted core (nV/rtHz) | 18.6 / 18.8 | 15.8 / 16.0 | 24.2 / 24.4 | 14.8 / 15.0 | 23.0 / 23.2 |
 | Noise 0.1 to 10 Hz, model (nV rms) | 1763 | 1564 | 2200 | 1450 | 2049 |
 | Offset sigma, model (mV) | 0.444 | 0.397 | 0.431 | 0.469 | 0.507 |
@@ -217,7 +217,7 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on the pending
 writes doc/sweeps.md from them. Both together took 7 min 55 s of wall time and 29 CPU-minutes with
 JOBS=4 on 8 cores. `make characterise` runs the characterisation (gain over temperature, linear
 range, supply rejection, frequency response, code change, overload, ADC kick, IREF and noise, with
-the model at the five corners) and writes doc/characterisation.md, in 3 min 15 s and 12
+the model at the five corners) and writes doc/characterisation.md, in 2 min 52 s and 10
 CPU-minutes with JOBS=6. `make datasheet RUN="..."` writes doc/datasheet.md and its plots from a
 sign-off run in build/signoff, the characterisation and the mismatch sweep.
 

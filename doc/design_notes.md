@@ -138,7 +138,7 @@ VOCM, so the feedback transconductance moves with it.
 The rt_stage run now sweeps the differential output with the fold currents held balanced and
 records the common mode, and the gm_fb run sweeps the output over nine common-mode steps of 5 mV.
 The model reads the feedback transfer along the common mode that the outputs actually take, and
-also takes Gm_fb,main at the static common-mode error of cmfb (-1.7 to -3.3 mV). It now gives
+also takes Gm_fb,main at the static common-mode error of cmfb (-1.7 to -3.3 mV). It then gave
 -69.7 dB against -69.9 dB at tt, and its gain error fell from 0.082 to 0.033 dB.
 
 ## Mismatch steps of the model failed to converge at the cold corners
@@ -152,7 +152,7 @@ ran.
 
 ## Limits found by the characterisation
 
-The characterisation (`make characterise` on commit e21f596, doc/characterisation.md) found no
+The characterisation (`make characterise` on commit e6c6d37, doc/characterisation.md) found no
 miss of the specification, but five limits that a user of the IP must know. Each is in the
 datasheet's application notes, and none was designed out.
 
