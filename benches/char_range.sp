@@ -1,7 +1,7 @@
 PGA linear output range from a DC sweep of the differential input, codes 0 and 31
 .include ../circuits/pga.spice
 .param code=0 code_after=0 code_time=1 acp=0 acn=0 amp=0 freq=1k
-.param ramp=0 adc_track=1 adc_clocked=0
+.param ramp=0 adc_track=1 adc_clocked=0 chop=0 chop_delay=0 clk_run=0 clk_freq=200k clk_duty=0.5
 .include environment.inc
 
 * DIFFERENTIAL SWEEP SOURCE
@@ -11,7 +11,7 @@ Vsweep sweep 0 dc 0 ac 1
 Esweepp INPS INP sweep 0 0.5
 Esweepn INNS INN sweep 0 -0.5
 
-Xdut VDD 0 INPS INNS OUTP OUTN VOCM IREF G4 G3 G2 G1 G0 pga
+Xdut VDD 0 INPS INNS OUTP OUTN VOCM IREF G4 G3 G2 G1 G0 CHOP CLK pga
 
 .control
 optran 1 1 1 0 10u 0

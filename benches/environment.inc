@@ -1,5 +1,5 @@
-* Board around the amplifier pins. The deck sets code, acp, acn, amp, freq, ramp,
-* adc_track and adc_clocked before including it.
+* Board around the amplifier pins. The deck sets code, acp, acn, amp, freq, ramp, adc_track,
+* adc_clocked, chop, chop_delay, clk_run, clk_freq and clk_duty before including it.
 
 * SUPPLY AND REFERENCES
 Vdd VDD 0 dc {vdd} pwl(0 {vdd*(1-ramp)} 100u {vdd})
@@ -29,6 +29,17 @@ Rg3 code3 G3 1k
 Rg2 code2 G2 1k
 Rg1 code1 G1 1k
 Rg0 code0 G0 1k
+
+* MODE AND CHOPPING CLOCK
+* CHOP follows the supply from the start, or with chop_delay set rises that long after the supply
+* ramp. A chopped run that starts from an operating point sets a delay, so that the clock's latches
+* start from their reset state. CLK runs at clk_freq with clk_duty high, from a quarter period in.
+.param chop_initial={chop_delay > 0 ? 0 : vdd*chop}
+.param chop_rise={100u*ramp + chop_delay}
+Vchop chop_src 0 dc {chop_initial} pwl(0 {chop_initial*(1-ramp)} {100u*ramp+1n} {chop_initial} {chop_rise+2n} {chop_initial} {chop_rise+102n} {vdd*chop})
+Rchop chop_src CHOP 1k
+Vclk clk_src 0 dc 0 pulse(0 {vdd*clk_run} {0.25/clk_freq} 5n 5n {clk_duty/clk_freq-5n} {1/clk_freq})
+Rclk clk_src CLK 1k
 
 * LOADS AND ADC INPUT
 * Each output drives 10 pF and a 2 pF sampling capacitor that tracks for the first half of

@@ -23,7 +23,7 @@ Vinn inn 0 dc {vdd/2} ac 0.5 180
 Cloadp outp 0 10p
 Cloadn outn 0 10p
 
-X1 vdd 0 inp inn outp outn outp outn vocm vtail vbp vbn vcp vcn pga_core
+X1 vdd 0 inp inn outp outn outp outn outp outn fp fn vocm vtail vbp vbn vcp vcn vdd 0 0 vdd pga_core   $ choppers held straight
 
 .control
 optran 1 1 1 0 10u 0

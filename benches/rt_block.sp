@@ -37,7 +37,7 @@ Cadcp outp 0 2p
 Cadcn outn 0 2p
 
 * DEVICES UNDER TEST
-X1 vddcore 0 fp fn outp outn rep vcmcstage vbp vbn vcp vcn rt_stage
+X1 vddcore 0 fp fn outp outn rep vcmcstage vbp vbn vcp vcn vdd 0 0 vdd rt_stage
 X2 vddcmfb 0 outp outn vocm vbp vbn vcmc cmfb
 
 * CM LOOP PROBE

@@ -25,7 +25,7 @@ Isig fn fp dc 0 ac 1
 * An ideal loop holds the output common mode at VOCM, because cmfb is not in this bench.
 Bcm vcmc 0 v = v(vdd) - 1.1 + 100*((v(outp) + v(outn))/2 - v(vocm))
 
-X1 vdd 0 fp fn outp outn rep vcmc vbp vbn vcp vcn rt_stage
+X1 vdd 0 fp fn outp outn rep vcmc vbp vbn vcp vcn vdd 0 0 vdd rt_stage   $ choppers held straight
 
 .control
 optran 1 1 1 0 10u 0

@@ -263,7 +263,15 @@ def pad(cell, net, x, y, lower=1):
     label(cell, METAL3, net, x, y)
 
 
-# SCHEMATIC PARAMETERS
+# SCHEMATIC PORTS AND PARAMETERS
+
+def spice_ports(block):
+    text = (ROOT / "circuits" / f"{block}.spice").read_text()
+    match = re.search(rf"^\.subckt\s+{block}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise SystemExit(f"circuits/{block}.spice has no subcircuit {block}")
+    return [word for word in match[1].split() if "=" not in word]
+
 
 def spice_parameter(block, name):
     text = (ROOT / "circuits" / f"{block}.spice").read_text()
@@ -856,6 +864,17 @@ def draw_cmfb():
 
 
 # RT_STAGE
+CHOPPER_WIDTH = 4.0      # a finger of the w=8u ng=2 switches
+CHOPPER_LENGTH = 0.45
+CHOPPER_GATES = ["PHI1", "PHI2", "PHI1B", "PHI2B"]
+CHOPPER_GAP = 1.5        # row to row across an n-well edge
+
+# Each switch of a chopper row has its two fingers mirrored about the row centre, so the straight
+# (PHI1) and crossed (PHI2) switches of both sides share one centroid. A is the P side's outer net,
+# B the N side's, and Y and Z are the cascode sources.
+CHOPPER_DIFFUSION = ["Y", "A", "Z", "B", "Y", "B", "Z", "A", "Y"]
+CHOPPER_PHASES = ["PHI1", "PHI2", "PHI1", "PHI2", "PHI2", "PHI1", "PHI2", "PHI1"]
+
 
 def draw_rt_stage():
     cell = gdstk.Cell("rt_stage")
@@ -899,18 +918,40 @@ def draw_rt_stage():
         tie = y + finger[kind] + ROW_TO_TIE
     core_right = rows[0].right
 
-    # CASCODES
-    # Each line is split where the P and N halves meet, since they share no diffusion net.
+    # CASCODES AND CHOPPERS
+    # Each line holds a chopper, its NMOS row beside its PMOS row, and the cascodes it feeds, all on
+    # one set of straight tracks. The cascode sources end at the cascodes, and the chopper's outer
+    # nets pass over them to the channel. Each cascode line is split where the P and N halves meet,
+    # since they share no diffusion net.
+    chopper_span = row_length(len(CHOPPER_PHASES), CHOPPER_LENGTH)
     cascode_x = core_right - 13.2
-    cascode_n = row_line(cell, cascode_x, 4.6, "nmos", 5.0, 1.0, [
-        (["FP", "OUTP", "FP"], ["VCN"] * 2),
-        (["FN", "OUTN", "FN", "OUTN", "FN"], ["VCN"] * 4),
-        (["FP", "OUTP", "FP"], ["VCN"] * 2)])
-    cascode_tie = cascode_n[0].y + 5.0 + 0.8 + WELL_OVER_ACTIVE
-    cascode_p = row_line(cell, cascode_x, cascode_tie + TAP + TIE_TO_ROW, "pmos", 10.0, 1.0, [
-        (["LOADP", "OUTP", "LOADP"], ["VCP"] * 2),
-        (["LOADN", "OUTN", "LOADN", "OUTN", "LOADN"], ["VCP"] * 4),
-        (["LOADP", "OUTP", "LOADP"], ["VCP"] * 2)])
+    pmos_x = cascode_x - CHOPPER_GAP - chopper_span
+    nmos_x = pmos_x - CHOPPER_GAP - chopper_span
+    gate_depth = 1.2 + len(CHOPPER_GATES) * TRACK_PITCH + TRACK / 2
+
+    def chopper_line(y, outer, inner, kind, width, gate):
+        nets = dict(zip("ABYZ", [*outer, *inner]))
+        diffusion = [nets[name] for name in CHOPPER_DIFFUSION]
+        return {
+            "nmos": Row(cell, nmos_x, y, "nmos", CHOPPER_WIDTH, CHOPPER_LENGTH, diffusion, CHOPPER_PHASES),
+            "pmos": Row(cell, pmos_x, y, "pmos", CHOPPER_WIDTH, CHOPPER_LENGTH, diffusion,
+                        [phase + "B" for phase in CHOPPER_PHASES]),
+            "cascodes": row_line(cell, cascode_x, y, kind, width, 1.0, [
+                ([inner[0], "OUTP", inner[0]], [gate] * 2),
+                ([inner[1], "OUTN", inner[1], "OUTN", inner[1]], [gate] * 4),
+                ([inner[0], "OUTP", inner[0]], [gate] * 2)]),
+            "track_order": ["OUTP", outer[0], inner[0], inner[1], outer[1], "OUTN"],
+            "outer": outer,
+            "inner": inner,
+            "gate": gate,
+        }
+
+    fold_line = chopper_line(snap(outn_track + TRACK / 2 + CLEARANCE + gate_depth), ("FP", "FN"),
+                             ("NSOURCEP", "NSOURCEN"), "nmos", 5.0, "VCN")
+    cascode_tie = fold_line["nmos"].y + 5.0 + 0.8 + WELL_OVER_ACTIVE
+    load_line = chopper_line(snap(cascode_tie + TAP + CLEARANCE + gate_depth), ("LOADP", "LOADN"),
+                             ("PSOURCEP", "PSOURCEN"), "pmos", 10.0, "VCP")
+    cascode_p = load_line["cascodes"]
 
     # LOADS
     # One row with the split loads beside its centre; each side's four fingers share a centroid.
@@ -923,7 +964,8 @@ def draw_rt_stage():
     pad_y = height - 2.0
 
     channel = Channel(cell, bus_row(core_right + 1.0,
-                                    ["VDD", "LOADP", "LOADN", "VCP", "VCN", "OUTP", "OUTN", "FP", "FN", "REP", "VBN"]))
+                                    ["VDD", "LOADP", "LOADN", "VCP", "VCN", "OUTP", "OUTN", "FP", "FN", "REP", "VBN",
+                                     *CHOPPER_GATES]))
     width = snap(channel.right + 1.0 + TAP)
 
     # CAPACITOR WIRING
@@ -950,18 +992,31 @@ def draw_rt_stage():
                 rect(cell, METAL1, gate - STRIP / 2, row.y - TIE_TO_ROW - TAP / 2, gate + STRIP / 2, row.y - 0.32)
     substrate_tie(cell, core_right + 0.2, tie)
 
-    # CASCODE WIRING
-    for line, nets, gate in ((cascode_n, ["FP", "FN", "OUTP", "OUTN"], "VCN"),
-                             (cascode_p, ["LOADP", "LOADN", "OUTP", "OUTN"], "VCP")):
-        tracks = line[0].diffusion_tracks(nets)
-        for row in line:
-            row.strap_diffusion(tracks, row.x, row.right)
-            row.strap_gates(row.gate_tracks([gate]), row.x, row.right)
-        for net, y in tracks.items():
-            channel.reach(net, y, line[0].x)
-        channel.reach(gate, line[0].gate_tracks([gate])[gate], line[0].x)
-    tap_strip(cell, cascode_x, cascode_p[-1].right, cascode_tie, "ntap")
-    well(cell, cascode_x, cascode_tie, cascode_p[-1].right, cascode_p[0].y + 10.0)
+    # CASCODE AND CHOPPER WIRING
+    for line in (fold_line, load_line):
+        nmos, pmos, cascodes = line["nmos"], line["pmos"], line["cascodes"]
+        tracks = {net: nmos.y + 0.4 + index * TRACK_PITCH for index, net in enumerate(line["track_order"])}
+        gates = cascodes[0].gate_tracks([line["gate"], *CHOPPER_GATES])
+        for row in (nmos, pmos):
+            row.strap_diffusion({net: tracks[net] for net in (*line["outer"], *line["inner"])}, row.x, row.right)
+            row.strap_gates({net: gates[net] for net in set(row.gates)}, row.x, row.right)
+        for row in cascodes:
+            row.strap_diffusion({net: tracks[net] for net in (*line["inner"], "OUTP", "OUTN")}, row.x, row.right)
+            row.strap_gates({line["gate"]: gates[line["gate"]]}, row.x, row.right)
+        for net in line["inner"]:
+            rect(cell, METAL2, nmos.x, tracks[net] - TRACK / 2, cascodes[-1].right, tracks[net] + TRACK / 2)
+        for net in line["outer"]:
+            channel.reach(net, tracks[net], nmos.x)
+        for net in ("OUTP", "OUTN"):
+            channel.reach(net, tracks[net], cascodes[0].x)
+        channel.reach(line["gate"], gates[line["gate"]], cascodes[0].x)
+        for net in CHOPPER_GATES:
+            channel.reach(net, gates[net], (nmos if net in nmos.gates else pmos).x)
+
+    # The PMOS rows of both choppers sit in the n-well of the load cascodes and share its tie.
+    tap_strip(cell, pmos_x, cascode_p[-1].right, cascode_tie, "ntap")
+    well(cell, pmos_x, cascode_tie, cascode_p[-1].right, cascode_p[0].y + 10.0)
+    well(cell, pmos_x, fold_line["pmos"].gate_bottom, pmos_x + chopper_span, load_line["pmos"].y + CHOPPER_WIDTH)
     via(cell, cascode_p[-1].right - 0.3, cascode_tie + TAP / 2, 1, 2)
     channel.reach("VDD", cascode_tie + TAP / 2, cascode_p[-1].right - 0.3)
 
@@ -986,8 +1041,9 @@ def draw_rt_stage():
     x = loads.columns[1]
     rect(cell, METAL1, x - STRIP / 2, load_y, x + STRIP / 2, pad_y)
     pad(cell, "VDD", x, pad_y)
-    jogs = ["REP", "VBN", "FP", "FN", "OUTP", "OUTN", "VCN", "VCP"]
-    for level, (net, x) in enumerate(zip(jogs, (19.0, 23.0, 30.0, 34.0, 43.0, 47.0, 56.0, 60.0))):
+    jogs = ["REP", "VBN", "FP", "FN", "OUTP", "OUTN", "VCN", "VCP", "PHI1", "PHI1B", "PHI2", "PHI2B"]
+    jog_x = (19.0, 23.0, 30.0, 34.0, 43.0, 47.0, 56.0, 60.0, 68.0, 72.0, 80.0, 84.0)
+    for level, (net, x) in enumerate(zip(jogs, jog_x)):
         y = load_y + 2.6 + level * TRACK_PITCH
         channel.reach(net, y, x)
         riser(cell, x, y, pad_y)
@@ -1006,8 +1062,9 @@ BLOCK_GAP = 3.0
 CHANNEL_PITCH = 1.2
 CHANNEL_TRACK = 0.6
 SUPPLY_TRACK = 2.0
-CORE_NETS = ["VSS", "VDD", "VTAIL", "INP", "INN", "FP", "FN", "REP", "FBP", "FBN", "OUTP", "OUTN", "VOCM", "VCMC",
-             "VBP", "VBN", "VCP", "VCN"]
+CORE_NETS = ["VSS", "VDD", "VTAIL", "INP", "INN", "FP", "FN", "REP", "FBP", "FBN", "FBCP", "FBCN", "OUTP", "OUTN",
+             "VOCM", "VCMC", "VBP", "VBN", "VCP", "VCN", "PHI1", "PHI1B", "PHI2", "PHI2B"]
+RENAMED = {"gm_fb": {"FBP": "FBCP", "FBN": "FBCN"}}    # block pads on a core net of another name
 
 
 def pads(cell):
@@ -1036,12 +1093,13 @@ def draw_pga_core(blocks):
         rect(core, METAL4, -2.0, y, right + 2.0, y + width)
         y += width + CHANNEL_PITCH - CHANNEL_TRACK
     for block, dx, dy in placed:
-        for net, (px, py) in pads(block).items():
+        for name, (px, py) in pads(block).items():
+            net = RENAMED.get(block.name, {}).get(name, name)
             if net not in tracks:
-                raise SystemExit(f"{block.name} has a pad {net} that the core does not route")
+                raise SystemExit(f"{block.name} has a pad {name} that the core does not route")
             rect(core, METAL3, dx + px - 0.5, dy + py, dx + px + 0.5, tracks[net] + 0.5)
             via(core, dx + px, tracks[net], 3, 4, size=1.0)
-    for net in ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "FBP", "FBN", "VOCM", "VTAIL", "VBP", "VBN", "VCP", "VCN"]:
+    for net in spice_ports("pga_core"):
         label(core, METAL4, net, -1.0, tracks[net])
     return core
 

@@ -14,9 +14,10 @@ class ModelError(Exception):
 
 # GAIN
 
-def transimpedance(resistance, capacitance, frequency):
-    """Fold-current difference to differential output: Zt = 1 / (1/Rt + j 2 pi f C_out)."""
-    return 1 / (1 / resistance + 2j * np.pi * np.asarray(frequency) * capacitance)
+def transimpedance(resistance, capacitance, frequency, conductance=0.0):
+    """Fold-current difference to differential output: Zt = 1 / (1/Rt + G + j 2 pi f C_out), where G
+    is a load that the outputs carry beside the stage's own, such as a chopper's switched gates."""
+    return 1 / (1 / resistance + conductance + 2j * np.pi * np.asarray(frequency) * capacitance)
 
 
 def closed_loop(gin, gfb_main, impedance):
@@ -68,6 +69,50 @@ def bandwidth(gin, gfb_main, resistance, capacitance, frequency=None, feedback=N
     level = response[0] / np.sqrt(2)
     fraction = (response[index - 1] - level) / (response[index - 1] - response[index])
     return float(np.exp(np.log(grid[index - 1]) + fraction * np.log(grid[index] / grid[index - 1])))
+
+
+# CHOPPED MODE
+
+def switched_conductance(chop_frequency, capacitance):
+    """Load on each output of a chopper that swaps two gate nets between the outputs.
+
+    At every phase edge each gate net jumps from one output to the other, so each output supplies
+    C_e (v_p - v_n) = 2 C_e v_p, and there are 2 edges per chopping period: G_sw = 4 f_ch C_e, with C_e
+    the charge of one net per volt of its own swing under a differential swing. Zt is the output
+    difference over the fold-current difference, which is the impedance of one output to ground, so
+    G_sw adds to 1/Zt with a factor of exactly 1.
+    """
+    return 4 * chop_frequency * capacitance
+
+
+def chopped_shift(gin, gfb_main, resistance, capacitance, conductance, frequency):
+    """Chopped minus continuous gain in dB, with A = Gm_in Zt / (1 + Gm_fb,main Zt) and G_sw in 1/Zt."""
+    continuous = closed_loop(gin, gfb_main, transimpedance(resistance, capacitance, frequency))
+    chopped = closed_loop(gin, gfb_main, transimpedance(resistance, capacitance, frequency, conductance))
+    return decibels(chopped) - decibels(continuous)
+
+
+def folded_flicker(flicker, slope, chop_frequency, harmonics=1999):
+    """Baseband density left by a flicker density S_1Hz / f^slope that chopping moves to the odd
+    harmonics of f_ch: sum over odd k of 8 / (pi^2 k^2) S_1Hz / (k f_ch)^slope."""
+    order = np.arange(1, harmonics + 1, 2)
+    return float(np.sum(8 / (np.pi ** 2 * order ** 2) * flicker / (order * chop_frequency) ** slope))
+
+
+def chopped_fit(fit, kept, chop_frequency):
+    """A block's (white, flicker, slope) fit with the flicker of its chopped devices moved to f_ch.
+    kept is the share of the block's flicker power in devices outside the choppers."""
+    white, flicker, slope = fit
+    return white + (1 - kept) * folded_flicker(flicker, slope, chop_frequency), kept * flicker, slope
+
+
+def kept_share(flicker, chopped):
+    """Share of the flicker power in devices whose names start with none of the chopped prefixes."""
+    total = sum(value ** 2 for value in flicker.values())
+    if total <= 0:
+        raise ModelError("the device noise has no flicker part")
+    kept = sum(value ** 2 for name, value in flicker.items() if not name.startswith(tuple(chopped)))
+    return kept / total
 
 
 # DISTORTION

@@ -74,11 +74,8 @@ def shifts_and_sizes(runs, coefficients):
 
 # MODEL
 
-def evaluate(folder, netlist):
-    gm_in, gm_fb, rt, fold, replica = block_runs(folder)
-    base = bank_base(netlist)
-    gin = series(gm_in, "gin", 32)
-
+def loop_parameters(folder, gm_fb):
+    """Gm_fb,main and its response, M, Rt and C_out from the gm_fb and rt_stage tables."""
     # OUTPUT COMMON MODE
     # cmfb leaves the outputs a few mV off VOCM, and the shift grows with the swing. gm_fb's triode
     # gates follow VOCM, so its transconductance is read where the outputs actually sit.
@@ -97,13 +94,36 @@ def evaluate(folder, netlist):
 
     impedance_frequency, (z_real, z_imag) = folder.table("rt_stage_impedance.txt", 2)
     resistance, stage_capacitance = amp.fit_impedance(impedance_frequency, z_real + 1j * z_imag)
-    capacitance = stage_capacitance + amp.LOAD + input_capacitance
+    return {"common_curve": common_curve, "voltage": voltage, "following": following, "gfb_main": gfb_main,
+            "split": split, "frequency": frequency, "feedback": feedback, "input_capacitance": input_capacitance,
+            "resistance": resistance, "stage_capacitance": stage_capacitance,
+            "capacitance": stage_capacitance + amp.LOAD + input_capacitance}
+
+
+def noise_fits(folder):
+    """White plus flicker fits of gm_in (input-referred), gm_fb and rt_stage (fold difference)."""
+    noise_frequency, (gm_in_noise,) = folder.table("gm_in_noise.txt", 1)
+    fits = {"gm_in": amp.fit_noise(noise_frequency, gm_in_noise)}
+    noise_frequency, (gm_fb_noise,) = folder.table("gm_fb_noise.txt", 1)
+    fits["gm_fb"] = amp.fit_noise(noise_frequency, gm_fb_noise)
+    noise_frequency, (rt_noise,) = folder.table("rt_stage_noise.txt", 1)
+    fits["rt_stage"] = amp.fit_noise(noise_frequency, 2 * rt_noise)
+    return fits
+
+
+def evaluate(folder, netlist):
+    gm_in, gm_fb, rt, fold, replica = block_runs(folder)
+    base = bank_base(netlist)
+    gin = series(gm_in, "gin", 32)
+    loop = loop_parameters(folder, gm_fb)
+    voltage, following, gfb_main = loop["voltage"], loop["following"], loop["gfb_main"]
+    resistance, capacitance = loop["resistance"], loop["capacitance"]
 
     # GAIN PER CODE
     impedance = amp.transimpedance(resistance, capacitance, amp.FREQUENCY)
     model_db = amp.decibels(amp.closed_loop(gin, gfb_main, impedance))
     law_db = amp.decibels(amp.code_law(10 ** (model_db[31] / 20), base))
-    bandwidth = amp.bandwidth(gin[31], gfb_main, resistance, capacitance, frequency, -feedback)
+    bandwidth = amp.bandwidth(gin[31], gfb_main, resistance, capacitance, loop["frequency"], -loop["feedback"])
 
     # DISTORTION
     transfer, (current,) = folder.table("gm_in_transfer.txt", 1)
@@ -115,12 +135,7 @@ def evaluate(folder, netlist):
                            for amplitude in AMPLITUDES])
 
     # NOISE
-    noise_frequency, (gm_in_noise,) = folder.table("gm_in_noise.txt", 1)
-    fits = {"gm_in": amp.fit_noise(noise_frequency, gm_in_noise)}
-    noise_frequency, (gm_fb_noise,) = folder.table("gm_fb_noise.txt", 1)
-    fits["gm_fb"] = amp.fit_noise(noise_frequency, gm_fb_noise)
-    noise_frequency, (rt_noise,) = folder.table("rt_stage_noise.txt", 1)
-    fits["rt_stage"] = amp.fit_noise(noise_frequency, 2 * rt_noise)
+    fits = noise_fits(folder)
     density = amp.input_noise(NOISE_GRID, fits["gm_in"], [fits["gm_fb"], fits["rt_stage"]], gin[31])
     band_rms, band_pp = amp.band_noise(NOISE_GRID, density)
 
@@ -146,9 +161,10 @@ def evaluate(folder, netlist):
 
     return {
         "base": base, "gin": gin, "tail": series(gm_in, "tail", 32), "model_db": model_db, "law_db": law_db,
-        "transistor_db": transistor_db, "gfb_main": gfb_main, "split": split, "droop": fb_droop,
-        "resistance": resistance, "stage_capacitance": stage_capacitance, "capacitance": capacitance,
-        "input_capacitance": input_capacitance, "common": float(common_curve(0)), "fold": fold, "replica": replica, "bandwidth": bandwidth,
+        "transistor_db": transistor_db, "gfb_main": gfb_main, "split": loop["split"], "droop": fb_droop,
+        "resistance": resistance, "stage_capacitance": loop["stage_capacitance"], "capacitance": capacitance,
+        "input_capacitance": loop["input_capacitance"], "common": float(loop["common_curve"](0)), "fold": fold,
+        "replica": replica, "bandwidth": bandwidth,
         "distortion": distortion, "fits": fits, "density": density, "band_rms": band_rms, "band_pp": band_pp,
         "shifts": shifts, "sigmas": sigmas, "offset": offset, "devices": devices,
     }

@@ -51,8 +51,8 @@ class Folder:
     def table(self, name, count):
         return read_table(self.path / name, count)
 
-    def device_noise(self, deck):
-        return parse_device_noise((self.path / (Path(deck).stem + ".log")).read_text(errors="replace"), deck)
+    def device_noise(self, deck, part=""):
+        return parse_device_noise((self.path / (Path(deck).stem + ".log")).read_text(errors="replace"), deck, part)
 
 
 def parse_data(text, source="log"):
@@ -77,9 +77,10 @@ def parse_data(text, source="log"):
     return dict(data)
 
 
-def parse_device_noise(text, source="log"):
-    """Each device's output noise density and the run's total output and input densities, from the
-    'print all' of a one-point .noise run with a summary."""
+def parse_device_noise(text, source="log", part=""):
+    """Each device's output noise density, or one part of it such as '_flicker', and the run's total
+    output and input densities, from the 'print all' of a one-point .noise run with a summary. A part
+    that a device prints more than once is summed in power."""
     devices, totals = {}, {}
     for line in text.splitlines():
         match = re.match(r"^(onoise|inoise)_(\S+?)\s*=\s*(\S+)$", line.strip())
@@ -91,8 +92,9 @@ def parse_device_noise(text, source="log"):
             raise RunError(f"{source}: no number in '{line.strip()}'") from None
         if match[2] == "spectrum":
             totals[match[1]] = value
-        elif match[1] == "onoise" and re.fullmatch(r"n\.[\w.]+\.nsg13_hv_[np]mos", match[2]):
-            devices[".".join(match[2].split(".")[1:-1])] = value
+        elif match[1] == "onoise" and re.fullmatch(r"n\.[\w.]+\.nsg13_hv_[np]mos" + re.escape(part), match[2]):
+            name = ".".join(match[2][:len(match[2]) - len(part)].split(".")[1:-1])
+            devices[name] = float(np.hypot(devices.get(name, 0.0), value))
     if not devices or set(totals) != {"onoise", "inoise"}:
         raise RunError(f"{source}: no device noise summary")
     return devices, totals

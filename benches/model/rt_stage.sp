@@ -22,7 +22,7 @@ Isig fn fp dc 0 ac 1
 * a device's shift is worth.
 Gservo fp fn outp outn {servo}
 
-Xrt vdd 0 fp fn outp outn rep vcmc vbp vbn vcp vcn rt_stage
+Xrt vdd 0 fp fn outp outn rep vcmc vbp vbn vcp vcn vdd 0 0 vdd rt_stage
 Xcm vdd 0 outp outn vocm vbp vbn vcmc cmfb
 
 * Every mismatch step solves the operating point afresh, and the high-impedance outputs then need
