@@ -21,7 +21,7 @@ temp_ff_cold := -40
 process_ff_hot := ff
 temp_ff_hot := 125
 
-.PHONY: all venv tables sizing gds extracted picture main check test signoff pending crossings mismatch sweeps characterise clean datasheet
+.PHONY: all venv tables sizing gds extracted picture main check test signoff pending crossings mismatch sweeps characterise clean datasheet chopped
 
 all: sizing main
 
@@ -134,3 +134,11 @@ datasheet: venv
 	$(PY) doc/datasheet.py --signoff build/signoff --characterise build/characterise --sweeps build/sweeps \
 	    --run "$(RUN)" --characterise-run "$(CHARACTERISE_RUN)" --sweeps-run "$(SWEEPS_RUN)" \
 	    --plots doc/plots --picture doc/pga_core.png --output doc/datasheet.md
+
+# CHOPPED MODE OUTSIDE CI
+CHOPPED_BENCHES := chop_clock_block chop_function chop_thd chop_loop chop_powerup model_chop
+
+chopped: extracted
+	mkdir -p build/sweeps
+	signoff sim sweeps/chopped.toml $(CHOPPED_BENCHES) --corner $(LOCKED) -j $(JOBS) --out build/sweeps/chopped | tee build/sweeps/chopped.txt
+	signoff sim sweeps/chopped.toml chop_offset --corner tt --samples 10 -j $(JOBS) --out build/sweeps/chopped_offset | tee build/sweeps/chopped_offset.txt

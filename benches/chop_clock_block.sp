@@ -1,128 +1,67 @@
-chop_clock block bench
-
+Chopper clock with its phase loads, CLK at 45/55 after CHOP rises
 .include ../circuits/chop_clock.spice
 
-.param clk_period=5u clk_duty=0.5 clk_edge=5n chop_on_time=13.7u
-
-* SUPPLY
+* SUPPLY, CLOCK AND MODE
+* CLK and CHOP come through 1 kohm with 20 ns edges into 0.5 pF of pin, as on the amplifier's board.
 Vdd vdd 0 {vdd}
-
-* CLOCK AND MODE
-Vclk clk_src 0 pulse(0 {vdd} 1u {clk_edge} {clk_edge} {clk_duty*clk_period-clk_edge} {clk_period})
+Vclk clk_src 0 pulse(0 {vdd} 1.25u 20n 20n {0.45*5u-20n} 5u)
 Rclk clk_src clk 1k
-Vchop chop_src 0 pulse(0 {vdd} {chop_on_time} {clk_edge} {clk_edge} 1 2)
+Cclk clk 0 0.5p
+Vchop chop_src 0 pwl(0 0 12u 0 12.1u {vdd})
 Rchop chop_src chop 1k
+Cchop chop 0 0.5p
 
-X1 vdd 0 clk chop phi1 phi1b phi2 phi2b quad1 quad1b quad2 quad2b chopb chop_clock
+X1 vdd 0 clk chop phi1 phi1b phi2 phi2b chopb chop_clock
 
 * LOADS
+* Each phase line carries the gates of four choppers and its wire, about 0.3 pF.
 Cphi1 phi1 0 0.3p
 Cphi1b phi1b 0 0.3p
 Cphi2 phi2 0 0.3p
 Cphi2b phi2b 0 0.3p
-Cquad1 quad1 0 0.05p
-Cquad1b quad1b 0 0.05p
-Cquad2 quad2 0 0.05p
-Cquad2b quad2b 0 0.05p
 Cchopb chopb 0 0.05p
-
-* START OF THE OPERATING POINT
-* The phase lines close a loop through both non-overlap paths. At -40 C the kit's MOS models
-* leave the operating point's source and gmin stepping stuck near 10 mV of supply unless that
-* loop starts in the straight phase that the reset forces anyway.
-.nodeset v(phi1)={vdd} v(phi2)=0
 
 .control
 optran 1 1 1 0 10u 0
-set num_threads=1
-save vdd chop phi1 phi1b phi2 phi2b quad1 quad1b quad2 quad2b chopb i(Vdd)
+option trtol=50 chgtol=1e-16
+save phi1 phi2 i(vdd)
+tran 1n 67u 0 10n
+let half = v(phi1)[0]/2
 
-* RUNS AT 50, 45 AND 55 % CLK DUTY
-* Every measure has its own name, so a missing crossing voids the run instead of leaving an old
-* value behind. The gaps are taken over the first four chopping periods after CHOP rises.
-setplot const
-let duties = vector(3)
-let duties[0] = 0.5
-let duties[1] = 0.45
-let duties[2] = 0.55
-let gaps = vector(48)
-let leads = vector(48)
-let static_error = vector(3)
-let duty = vector(3)
-let shift = vector(3)
-let idd = vector(3)
-let phi1_low = vector(3)
-let start = 13.7u
-let run = 0
-while run < 3
-  let clk_duty = duties[run]
-  alterparam clk_duty = $&clk_duty
-  reset
-  tran 1n 67u 0 10n
-  let supply = v(vdd)[0]
-  let half = 0.5*supply
+* STATIC STRAIGHT PHASE
+meas tran straight_min min v(phi1) from=1u to=11u
+meas tran crossed_max max v(phi2) from=1u to=11u
 
-* GAPS AND COMPLEMENT LEADS
-  let period = 1
-  while period < 5
-    let base = 16*run + 4*(period - 1)
-    meas tran off1_$&run$&period trig v(phi1) val=$&half fall=$&period td=$&start targ v(phi2) val=$&half rise=$&period td=$&start
-    meas tran off2_$&run$&period trig v(phi2) val=$&half fall=$&period td=$&start targ v(phi1) val=$&half rise=$&period td=$&start
-    meas tran offb1_$&run$&period trig v(phi1b) val=$&half rise=$&period td=$&start targ v(phi2b) val=$&half fall=$&period td=$&start
-    meas tran offb2_$&run$&period trig v(phi2b) val=$&half rise=$&period td=$&start targ v(phi1b) val=$&half fall=$&period td=$&start
-    let gaps[base] = off1_$&run$&period
-    let gaps[base + 1] = off2_$&run$&period
-    let gaps[base + 2] = offb1_$&run$&period
-    let gaps[base + 3] = offb2_$&run$&period
-    meas tran on1_$&run$&period trig v(phi1) val=$&half rise=$&period td=$&start targ v(phi1b) val=$&half fall=$&period td=$&start
-    meas tran end1_$&run$&period trig v(phi1b) val=$&half rise=$&period td=$&start targ v(phi1) val=$&half fall=$&period td=$&start
-    meas tran on2_$&run$&period trig v(phi2) val=$&half rise=$&period td=$&start targ v(phi2b) val=$&half fall=$&period td=$&start
-    meas tran end2_$&run$&period trig v(phi2b) val=$&half rise=$&period td=$&start targ v(phi2) val=$&half fall=$&period td=$&start
-    let leads[base] = on1_$&run$&period
-    let leads[base + 1] = end1_$&run$&period
-    let leads[base + 2] = on2_$&run$&period
-    let leads[base + 3] = end2_$&run$&period
-    let period = period + 1
-  end
+* GAPS OVER FOUR CHOPPING PERIODS
+* Each gap runs from one phase's fall to the other's rise, both through half the supply.
+meas tran gap_a1 trig v(phi1) val=half fall=1 targ v(phi2) val=half rise=1
+meas tran gap_b1 trig v(phi2) val=half fall=1 targ v(phi1) val=half rise=1
+meas tran gap_a2 trig v(phi1) val=half fall=2 targ v(phi2) val=half rise=2
+meas tran gap_b2 trig v(phi2) val=half fall=2 targ v(phi1) val=half rise=2
+meas tran gap_a3 trig v(phi1) val=half fall=3 targ v(phi2) val=half rise=3
+meas tran gap_b3 trig v(phi2) val=half fall=3 targ v(phi1) val=half rise=3
+meas tran gap_a4 trig v(phi1) val=half fall=4 targ v(phi2) val=half rise=4
+meas tran gap_b4 trig v(phi2) val=half fall=4 targ v(phi1) val=half rise=4
+let gaps = vector(8)
+let gaps[0] = gap_a1
+let gaps[1] = gap_b1
+let gaps[2] = gap_a2
+let gaps[3] = gap_b2
+let gaps[4] = gap_a3
+let gaps[5] = gap_b3
+let gaps[6] = gap_a4
+let gaps[7] = gap_b4
+let nonoverlap_min_ns = 1e9*vecmin(gaps)
+let nonoverlap_max_ns = 1e9*vecmax(gaps)
 
-* STATIC STATE WHILE CHOP IS LOW
-  meas tran phi1_low_$&run min v(phi1) from=2u to=13.5u
-  meas tran phi1b_high_$&run max v(phi1b) from=2u to=13.5u
-  meas tran phi2_high_$&run max v(phi2) from=2u to=13.5u
-  meas tran phi2b_low_$&run min v(phi2b) from=2u to=13.5u
-  meas tran quad1_low_$&run min v(quad1) from=2u to=13.5u
-  meas tran quad1b_high_$&run max v(quad1b) from=2u to=13.5u
-  meas tran quad2_high_$&run max v(quad2) from=2u to=13.5u
-  meas tran quad2b_low_$&run min v(quad2b) from=2u to=13.5u
-  meas tran chopb_low_$&run min v(chopb) from=2u to=13.5u
-  let high_error = max(max(supply - phi1_low_$&run, supply - phi2b_low_$&run), max(supply - quad1_low_$&run, supply - quad2b_low_$&run))
-  let low_error = max(max(phi1b_high_$&run, phi2_high_$&run), max(quad1b_high_$&run, quad2_high_$&run))
-  let phi1_low[run] = phi1_low_$&run
-  let static_error[run] = max(max(high_error, low_error), supply - chopb_low_$&run)
-
-* DUTY, QUADRATURE SHIFT AND CURRENT
-  meas tran rise_a_$&run when v(phi1)=$&half rise=1 td=$&start
-  meas tran fall_b_$&run when v(phi1)=$&half fall=2 td=$&start
-  meas tran rise_b_$&run when v(phi1)=$&half rise=2 td=$&start
-  meas tran quad_rise_$&run when v(quad1)=$&half rise=1 td=$&start
-  meas tran idd_$&run avg i(Vdd) from=26u to=66u
-  let duty[run] = 100*(fall_b_$&run - rise_a_$&run)/(rise_b_$&run - rise_a_$&run)
-  let shift[run] = 100*(quad_rise_$&run - rise_a_$&run)/(rise_b_$&run - rise_a_$&run)
-  let idd[run] = -idd_$&run
-  let run = run + 1
-end
-
-* FIGURES
-let nonoverlap_min_ns = vecmin(gaps)*1e9
-let nonoverlap_max_ns = vecmax(gaps)*1e9
-let phase_lead_min_ns = vecmin(leads)*1e9
-let idd_ua = idd[0]*1e6
-let duty_pct = duty[1]
-let duty_55_pct = duty[2]
-let quad_shift_pct = shift[0]
-let phi1_static_v = vecmin(phi1_low)
-let static_error_v = vecmax(static_error)
-print nonoverlap_min_ns nonoverlap_max_ns phase_lead_min_ns idd_ua duty_pct duty_55_pct quad_shift_pct
-print phi1_static_v static_error_v
+* PHASE BALANCE AND CURRENT
+* The divider makes both phases one CLK period long, whatever CLK's duty.
+meas tran straight_time trig v(phi1) val=half rise=2 targ v(phi1) val=half fall=3
+meas tran period trig v(phi1) val=half rise=2 targ v(phi1) val=half rise=3
+let balance_pct = 100*(straight_time + gap_a3)/period
+meas tran charge integ i(vdd) from=27u to=67u
+let idd_ua = -1e6*charge/40u
+let static_v = straight_min - crossed_max
+print nonoverlap_min_ns nonoverlap_max_ns balance_pct idd_ua static_v
 .endc
 .end

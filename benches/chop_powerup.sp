@@ -9,9 +9,10 @@ Xdut VDD 0 INP INN OUTP OUTN VOCM IREF G4 G3 G2 G1 G0 CHOP CLK pga
 .control
 optran 1 1 1 0 10u 0
 
-* A chopped run with the relative tolerance ten times looser than the sign-off's gives the same
-* offset and ripple within 0.2 uV, in half the time.
-option reltol=1e-3
+* The truncation tolerance is relaxed, because every phase edge otherwise costs about 250 time
+* steps, and the charge tolerance tightened, because a step across a clock edge can otherwise
+* leave the clock's latches in the wrong state.
+option trtol=50 chgtol=1e-16
 save v(outp) v(outn) v(vocm) v(chop)
 tran 0.1u 0.5m 0 0.2u
 let output = v(outp) - v(outn)

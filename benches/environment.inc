@@ -33,13 +33,16 @@ Rg0 code0 G0 1k
 * MODE AND CHOPPING CLOCK
 * CHOP follows the supply from the start, or with chop_delay set rises that long after the supply
 * ramp. A chopped run that starts from an operating point sets a delay, so that the clock's latches
-* start from their reset state. CLK runs at clk_freq with clk_duty high, from a quarter period in.
+* start from their reset state. CLK runs at clk_freq with clk_duty high, from a quarter period in,
+* with 20 ns edges into 0.5 pF of pin and trace. A stopped clock starts its first edge after a
+* second, so that its edges set no time steps in a continuous run.
 .param chop_initial={chop_delay > 0 ? 0 : vdd*chop}
 .param chop_rise={100u*ramp + chop_delay}
 Vchop chop_src 0 dc {chop_initial} pwl(0 {chop_initial*(1-ramp)} {100u*ramp+1n} {chop_initial} {chop_rise+2n} {chop_initial} {chop_rise+102n} {vdd*chop})
 Rchop chop_src CHOP 1k
-Vclk clk_src 0 dc 0 pulse(0 {vdd*clk_run} {0.25/clk_freq} 5n 5n {clk_duty/clk_freq-5n} {1/clk_freq})
+Vclk clk_src 0 dc 0 pulse(0 {vdd*clk_run} {clk_run > 0 ? 0.25/clk_freq : 1} 20n 20n {clk_duty/clk_freq-20n} {clk_run > 0 ? 1/clk_freq : 2})
 Rclk clk_src CLK 1k
+Cclk CLK 0 0.5p
 
 * LOADS AND ADC INPUT
 * Each output drives 10 pF and a 2 pF sampling capacitor that tracks for the first half of

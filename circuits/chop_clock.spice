@@ -1,154 +1,126 @@
-.subckt chop_clock VDD VSS CLK CHOP PHI1 PHI1B PHI2 PHI2B QUAD1 QUAD1B QUAD2 QUAD2B CHOPB
-.param slow_l=8u cap_w=4u cap_l=4u
+.subckt chop_clock VDD VSS CLK CHOP PHI1 PHI1B PHI2 PHI2B CHOPB
 
-* MODE INPUT
-XCHOPBN CHOPB CHOP VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit inverter, 0.05 pF of pin load
-XCHOPBP CHOPB CHOP VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ twice the NMOS width for equal edges
-XCHOPN chop_on CHOPB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit
-XCHOPP chop_on CHOPB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ unit
+* MODE
+XCHOPBN CHOPB CHOP VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ unit inverter
+XCHOPBP CHOPB CHOP VDD VDD sg13_hv_pmos w=1u l=1u ng=1  $ twice the NMOS width for equal edges
+XRUNN RUN CHOPB VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ unit
+XRUNP RUN CHOPB VDD VDD sg13_hv_pmos w=1u l=1u ng=1  $ unit
 
-* CLOCK BUFFER
-XCKBN clock_b CLK VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit, the pin's 5 ns edges need no more
-XCKBP clock_b CLK VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ unit
-XCKN clock clock_b VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ two units for the twelve gates it drives
-XCKP clock clock_b VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 $ two units
+* LOGIC SUPPLY
+* The divider and the non-overlap logic are powered only while CHOP is high. In continuous mode
+* their supply is held at VSS and the phase drivers are forced into the straight phase, so the
+* operating point holds no chain of logic gates to solve. At -40 C such a chain, even held in
+* reset, failed the whole amplifier's operating point.
+XHEADER LOGICVDD CHOPB VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1  $ under 10 mV at the logic's peak current
+XFOOTER LOGICVDD CHOPB VSS VSS sg13_hv_nmos w=1u l=1u ng=1  $ holds the logic supply at VSS
 
-* START SYNCHRONISER
-* The divider's reset is released on a CLK falling edge, half a CLK period before the first
-* rising edge, so a CHOP edge at any time gives a full first phase.
-XSMTN VDD clock sync_master VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit pass gate, open while CLK is high
-XSMTP VDD clock_b sync_master VDD sg13_hv_pmos w=0.5u l=0.4u ng=1 $ passes the high level
-XSMAN1 sync_hold sync_master sync_mn VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit NAND
-XSMAN2 sync_mn chop_on VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ reset input, holds sync_hold high
-XSMAP1 sync_hold sync_master VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ unit
-XSMAP2 sync_hold chop_on VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ unit
-XSMFP1 sync_mfp sync_hold VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1 $ weak keeper
-XSMFP2 sync_master clock sync_mfp VDD sg13_hv_pmos w=0.5u l=0.4u ng=1 $ keeper on while CLK is low
-XSMFN2 sync_master clock_b sync_mfn VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ keeper on while CLK is low
-XSMFN1 sync_mfn sync_hold VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ weak keeper
-XSSTN sync_hold clock_b sync_slave VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit pass gate, open while CLK is low
-XSSTP sync_hold clock sync_slave VDD sg13_hv_pmos w=0.5u l=0.4u ng=1 $ unit pass gate
-XSSOP1 sync_sp sync_slave VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ unit NOR
-XSSOP2 run CHOPB sync_sp VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ reset input
-XSSON1 run sync_slave VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit
-XSSON2 run CHOPB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ holds run low while CHOP is low
-XSSFP1 sync_sfp run VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1 $ weak keeper
-XSSFP2 sync_slave clock_b sync_sfp VDD sg13_hv_pmos w=0.5u l=0.4u ng=1 $ keeper on while CLK is high
-XSSFN2 sync_slave clock sync_sfn VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ keeper on while CLK is high
-XSSFN1 sync_sfn run VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ weak keeper
-XRUNBN run_b run VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit
-XRUNBP run_b run VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ unit
+* LATCH CLOCKS
+* The master opens on LATCHA, while CLK and its delayed copy are both high, and the slave on
+* LATCHB, while both are low, so the latches are never open together and no edge can toggle the
+* divider twice. Both are plain gates of CLK, so no loop has to settle at the operating point.
+XCLOCKBN CLOCKB CLK VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ unit
+XCLOCKBP CLOCKB CLK LOGICVDD LOGICVDD sg13_hv_pmos w=1u l=1u ng=1  $ unit
+XCLOCKN CLOCK CLOCKB VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ unit, squares CLK's edge
+XCLOCKP CLOCK CLOCKB LOGICVDD LOGICVDD sg13_hv_pmos w=1u l=1u ng=1  $ unit
+XLAGBN LAGB CLOCK VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1  $ long channel, a few ns of lag
+XLAGBP LAGB CLOCK LOGICVDD LOGICVDD sg13_hv_pmos w=1u l=4u ng=1  $ long channel
+XLAGN LAG LAGB VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1  $ long channel
+XLAGP LAG LAGB LOGICVDD LOGICVDD sg13_hv_pmos w=1u l=4u ng=1  $ long channel
+XLATCHA1 LATCHA CLOCKB VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ NOR of CLOCKB and LAGB
+XLATCHA2 LATCHA LAGB VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ unit
+XLATCHA3 LATCHA CLOCKB LATCHASTACK LOGICVDD sg13_hv_pmos w=1u l=1u ng=1  $ unit
+XLATCHA4 LATCHASTACK LAGB LOGICVDD LOGICVDD sg13_hv_pmos w=1u l=1u ng=1  $ unit
+XLATCHB1 LATCHB CLOCK VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ NOR of CLOCK and LAG
+XLATCHB2 LATCHB LAG VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ unit
+XLATCHB3 LATCHB CLOCK LATCHBSTACK LOGICVDD sg13_hv_pmos w=1u l=1u ng=1  $ unit
+XLATCHB4 LATCHBSTACK LAG LOGICVDD LOGICVDD sg13_hv_pmos w=1u l=1u ng=1  $ unit
+XLATCHABN LATCHAB LATCHA VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ complement for the gates
+XLATCHABP LATCHAB LATCHA LOGICVDD LOGICVDD sg13_hv_pmos w=1u l=1u ng=1  $ unit
+XLATCHBBN LATCHBB LATCHB VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ complement for the gates
+XLATCHBBP LATCHBB LATCHB LOGICVDD LOGICVDD sg13_hv_pmos w=1u l=1u ng=1  $ unit
 
 * DIVIDER
-* Master and slave are forced to one consistent state (straight, no toggle pending), so the
-* reset can end in either CLK phase without a glitch.
-XDMTN straight clock_b div_master VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit pass gate, open while CLK is low
-XDMTP straight clock div_master VDD sg13_hv_pmos w=0.5u l=0.4u ng=1 $ unit pass gate
-XDMAN1 div_hold div_master div_mn VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit NAND
-XDMAN2 div_mn run VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ reset input
-XDMAP1 div_hold div_master VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ unit
-XDMAP2 div_hold run VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ holds div_hold high in reset
-XDMFP1 div_mfp div_hold VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1 $ weak keeper
-XDMFP2 div_master clock_b div_mfp VDD sg13_hv_pmos w=0.5u l=0.4u ng=1 $ keeper on while CLK is high
-XDMFN2 div_master clock div_mfn VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ keeper on while CLK is high
-XDMFN1 div_mfn div_hold VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ weak keeper
-XDSTN div_hold clock div_slave VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit pass gate, open while CLK is high
-XDSTP div_hold clock_b div_slave VDD sg13_hv_pmos w=0.5u l=0.4u ng=1 $ unit pass gate
-XDSOP1 div_sp div_slave VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ unit NOR
-XDSOP2 crossed_q run_b div_sp VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ reset input
-XDSON1 crossed_q div_slave VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit
-XDSON2 crossed_q run_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ holds the straight phase in reset
-XDSFP1 div_sfp crossed_q VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1 $ weak keeper
-XDSFP2 div_slave clock div_sfp VDD sg13_hv_pmos w=0.5u l=0.4u ng=1 $ keeper on while CLK is low
-XDSFN2 div_slave clock_b div_sfn VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ keeper on while CLK is low
-XDSFN1 div_sfn crossed_q VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ weak keeper
-XSTRN straight crossed_q VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit
-XSTRP straight crossed_q VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ unit
-XCRSN crossed straight VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit
-XCRSP crossed straight VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ unit
+* A master-slave toggle. In reset the NAND holds the master's output high and the NOR holds the
+* slave's output low, and every other latch node follows from them, so the operating point has one
+* solution.
+XMASTERINN MASTERIN LATCHA CROSSEDB VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ input gate, open on LATCHA
+XMASTERINP MASTERIN LATCHAB CROSSEDB LOGICVDD sg13_hv_pmos w=0.5u l=1u ng=1  $ unit
+XMASTERNAND1 MASTER MASTERIN MASTERSTACK VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ NAND with RUN
+XMASTERNAND2 MASTERSTACK RUN VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ unit
+XMASTERNAND3 MASTER MASTERIN LOGICVDD LOGICVDD sg13_hv_pmos w=0.5u l=1u ng=1  $ unit
+XMASTERNAND4 MASTER RUN LOGICVDD LOGICVDD sg13_hv_pmos w=0.5u l=1u ng=1  $ unit
+XMASTERKEEPN MASTERKEEP MASTER VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ feedback inverter
+XMASTERKEEPP MASTERKEEP MASTER LOGICVDD LOGICVDD sg13_hv_pmos w=0.5u l=1u ng=1  $ unit
+XMASTERHOLDN MASTERIN LATCHAB MASTERKEEP VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ feedback gate, open while LATCHA is low
+XMASTERHOLDP MASTERIN LATCHA MASTERKEEP LOGICVDD sg13_hv_pmos w=0.5u l=1u ng=1  $ unit
+XSLAVEINN SLAVEIN LATCHB MASTER VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ input gate, open on LATCHB
+XSLAVEINP SLAVEIN LATCHBB MASTER LOGICVDD sg13_hv_pmos w=0.5u l=1u ng=1  $ unit
+XSLAVENOR1 CROSSED SLAVEIN VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ NOR with CHOPB
+XSLAVENOR2 CROSSED CHOPB VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ unit
+XSLAVENOR3 CROSSED SLAVEIN SLAVESTACK LOGICVDD sg13_hv_pmos w=1u l=1u ng=1  $ unit
+XSLAVENOR4 SLAVESTACK CHOPB LOGICVDD LOGICVDD sg13_hv_pmos w=1u l=1u ng=1  $ unit
+XSLAVEKEEPN SLAVEKEEP CROSSED VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ feedback inverter
+XSLAVEKEEPP SLAVEKEEP CROSSED LOGICVDD LOGICVDD sg13_hv_pmos w=0.5u l=1u ng=1  $ unit
+XSLAVEHOLDN SLAVEIN LATCHBB SLAVEKEEP VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ feedback gate, open while LATCHB is low
+XSLAVEHOLDP SLAVEIN LATCHB SLAVEKEEP LOGICVDD sg13_hv_pmos w=0.5u l=1u ng=1  $ unit
+XCROSSEDBN CROSSEDB CROSSED VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ toggle feedback
+XCROSSEDBP CROSSEDB CROSSED LOGICVDD LOGICVDD sg13_hv_pmos w=1u l=1u ng=1  $ unit
 
-* QUADRATURE FLIP-FLOP
-XQMTN crossed clock quad_master VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit pass gate, open while CLK is high
-XQMTP crossed clock_b quad_master VDD sg13_hv_pmos w=0.5u l=0.4u ng=1 $ unit pass gate
-XQMAN1 quad_hold quad_master quad_mn VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit NAND
-XQMAN2 quad_mn run VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ reset input
-XQMAP1 quad_hold quad_master VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ unit
-XQMAP2 quad_hold run VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ unit
-XQMFP1 quad_mfp quad_hold VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1 $ weak keeper
-XQMFP2 quad_master clock quad_mfp VDD sg13_hv_pmos w=0.5u l=0.4u ng=1 $ keeper on while CLK is low
-XQMFN2 quad_master clock_b quad_mfn VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ keeper on while CLK is low
-XQMFN1 quad_mfn quad_hold VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ weak keeper
-XQSTN quad_hold clock_b quad_slave VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit pass gate, open while CLK is low
-XQSTP quad_hold clock quad_slave VDD sg13_hv_pmos w=0.5u l=0.4u ng=1 $ unit pass gate
-XQSOP1 quad_sp quad_slave VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ unit NOR
-XQSOP2 quad_crossed run_b quad_sp VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ reset input
-XQSON1 quad_crossed quad_slave VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit
-XQSON2 quad_crossed run_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ holds QUAD1 high in reset
-XQSFP1 quad_sfp quad_crossed VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1 $ weak keeper
-XQSFP2 quad_slave clock_b quad_sfp VDD sg13_hv_pmos w=0.5u l=0.4u ng=1 $ keeper on while CLK is high
-XQSFN2 quad_slave clock quad_sfn VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ keeper on while CLK is high
-XQSFN1 quad_sfn quad_crossed VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ weak keeper
-XQSTRN quad_straight quad_crossed VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit
-XQSTRP quad_straight quad_crossed VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ unit
-XQCRSN quad_cross_buf quad_straight VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit
-XQCRSP quad_cross_buf quad_straight VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ unit
-
-* QUADRATURE OUTPUTS
-XQ1N QUAD1 quad_cross_buf VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit, 0.05 pF
-XQ1P QUAD1 quad_cross_buf VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ unit
-XQ2BN QUAD2B quad_cross_buf VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit
-XQ2BP QUAD2B quad_cross_buf VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ unit
-XQ1BN QUAD1B quad_straight VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit
-XQ1BP QUAD1B quad_straight VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ unit
-XQ2N QUAD2 quad_straight VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit
-XQ2P QUAD2 quad_straight VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ unit
-
-* PHASE REQUESTS
-* A phase is requested only once the other phase line itself has fallen, so the gap holds at the pins.
-XR1P1 request1_p crossed VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ unit NOR
-XR1P2 request1 PHI2 request1_p VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ unit
-XR1N1 request1 crossed VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit
-XR1N2 request1 PHI2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit
-XR2P1 request2_p straight VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ unit NOR
-XR2P2 request2 PHI1 request2_p VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ unit
-XR2N1 request2 straight VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit
-XR2N2 request2 PHI1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit
-
-* NON-OVERLAP DELAY
-XD1N slow1 request1 VSS VSS sg13_hv_nmos w=0.5u l={slow_l} ng=1 $ long channel sets the gap
-XD1P slow1 request1 VDD VDD sg13_hv_pmos w=1u l={slow_l} ng=1 $ twice the NMOS width for equal edges
-XC1N VSS slow1 VSS VSS sg13_hv_nmos w={cap_w} l={cap_l} ng=1 $ gate capacitor, full value above Vtn
-XC1P VDD slow1 VDD VDD sg13_hv_pmos w={cap_w} l={cap_l} ng=1 $ gate capacitor, full value below VDD - Vtp
-XE1N enable1 slow1 VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 $ 1 um keeps the crowbar of the slow edge small
-XE1P enable1 slow1 VDD VDD sg13_hv_pmos w=1u l=1u ng=1 $ 1 um
-XE1BN enable1_b enable1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit
-XE1BP enable1_b enable1 VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ unit
-XD2N slow2 request2 VSS VSS sg13_hv_nmos w=0.5u l={slow_l} ng=1 $ long channel sets the gap
-XD2P slow2 request2 VDD VDD sg13_hv_pmos w=1u l={slow_l} ng=1 $ twice the NMOS width for equal edges
-XC2N VSS slow2 VSS VSS sg13_hv_nmos w={cap_w} l={cap_l} ng=1 $ gate capacitor, full value above Vtn
-XC2P VDD slow2 VDD VDD sg13_hv_pmos w={cap_w} l={cap_l} ng=1 $ gate capacitor, full value below VDD - Vtp
-XE2N enable2 slow2 VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 $ 1 um keeps the crowbar of the slow edge small
-XE2P enable2 slow2 VDD VDD sg13_hv_pmos w=1u l=1u ng=1 $ 1 um
-XE2BN enable2_b enable2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ unit
-XE2BP enable2_b enable2 VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ unit
+* NON-OVERLAP
+* PHI1 is requested while CROSSED and its delayed copy are both low, PHI2 while both are high, so
+* each phase falls at once and the other rises a delay later.
+XSLOWN SLOW CROSSED VSS VSS sg13_hv_nmos w=0.5u l=8u ng=1  $ weak pull, slow edge
+XSLOWP SLOW CROSSED LOGICVDD LOGICVDD sg13_hv_pmos w=1u l=8u ng=1  $ weak pull
+XLOAD VSS SLOW VSS VSS sg13_hv_nmos w=8u l=4u ng=1  $ 160 fF gate capacitor sets the gap
+XLATEN LATE SLOW VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ 1 um keeps the crowbar of the slow edge small
+XLATEP LATE SLOW LOGICVDD LOGICVDD sg13_hv_pmos w=1u l=1u ng=1  $ 1 um
+XLATEBN LATEB LATE VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ unit
+XLATEBP LATEB LATE LOGICVDD LOGICVDD sg13_hv_pmos w=1u l=1u ng=1  $ unit
+XGATE1A SET1 CROSSED VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ NOR of CROSSED and LATE
+XGATE1B SET1 LATE VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ unit
+XGATE1C SET1 CROSSED STACK1 LOGICVDD sg13_hv_pmos w=1u l=1u ng=1  $ unit
+XGATE1D STACK1 LATE LOGICVDD LOGICVDD sg13_hv_pmos w=1u l=1u ng=1  $ unit
+XGATE2A SET2 CROSSEDB VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ NOR of CROSSEDB and LATEB
+XGATE2B SET2 LATEB VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ unit
+XGATE2C SET2 CROSSEDB STACK2 LOGICVDD sg13_hv_pmos w=1u l=1u ng=1  $ unit
+XGATE2D STACK2 LATEB LOGICVDD LOGICVDD sg13_hv_pmos w=1u l=1u ng=1  $ unit
 
 * PHASE DRIVERS
-* Each pair is a cross-coupled NAND pair, so the complement falls only after its phase has risen
-* and rises before its phase falls.
-XP1P1 PHI1 enable1_b VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 $ 0.3 pF in about 3 ns
-XP1P2 PHI1 PHI1B VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 $ same as the enable input
-XP1N1 PHI1 enable1_b phi1_n VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ stacked pair, 0.3 pF in about 3 ns
-XP1N2 phi1_n PHI1B VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ stacked pair
-XP1BP1 PHI1B enable1 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 $ 0.3 pF in about 3 ns
-XP1BP2 PHI1B PHI1 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 $ same as the enable input
-XP1BN1 PHI1B enable1 phi1b_n VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ stacked pair
-XP1BN2 phi1b_n PHI1 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ stacked pair
-XP2P1 PHI2 enable2_b VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 $ 0.3 pF in about 3 ns
-XP2P2 PHI2 PHI2B VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 $ same as the enable input
-XP2N1 PHI2 enable2_b phi2_n VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ stacked pair, 0.3 pF in about 3 ns
-XP2N2 phi2_n PHI2B VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ stacked pair
-XP2BP1 PHI2B enable2 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 $ 0.3 pF in about 3 ns
-XP2BP2 PHI2B PHI2 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 $ same as the enable input
-XP2BN1 PHI2B enable2 phi2b_n VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ stacked pair
-XP2BN2 phi2b_n PHI2 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ stacked pair
+* Each line carries about 0.3 pF of switch gates and wire. CHOPB forces PHI1B low and RUN low
+* forces PHI2B high, so both phases are defined while the logic is unpowered.
+XDRIVE1BN1 PHI1B SET1 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1  $ NOR of SET1 and CHOPB, 0.3 pF in a few ns
+XDRIVE1BN2 PHI1B CHOPB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1  $ as XDRIVE1BN1
+XDRIVE1BP1 PHI1B SET1 DRIVE1STACK VDD sg13_hv_pmos w=8u l=0.4u ng=2  $ stacked, four times the NMOS width
+XDRIVE1BP2 DRIVE1STACK CHOPB VDD VDD sg13_hv_pmos w=8u l=0.4u ng=2  $ as XDRIVE1BP1
+XDRIVE1N PHI1 PHI1B VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1  $ 0.3 pF in a few ns
+XDRIVE1P PHI1 PHI1B VDD VDD sg13_hv_pmos w=4u l=0.4u ng=2  $ twice the NMOS width
+XDRIVE2BN1 PHI2B SET2 DRIVE2STACK VSS sg13_hv_nmos w=4u l=0.45u ng=1  $ NAND of SET2 and RUN, stacked, twice the width
+XDRIVE2BN2 DRIVE2STACK RUN VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1  $ as XDRIVE2BN1
+XDRIVE2BP1 PHI2B SET2 VDD VDD sg13_hv_pmos w=4u l=0.4u ng=2  $ 0.3 pF in a few ns
+XDRIVE2BP2 PHI2B RUN VDD VDD sg13_hv_pmos w=4u l=0.4u ng=2  $ as XDRIVE2BP1
+XDRIVE2N PHI2 PHI2B VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1  $ as XDRIVE1N
+XDRIVE2P PHI2 PHI2B VDD VDD sg13_hv_pmos w=4u l=0.4u ng=2  $ as XDRIVE1P
+
+* WIRE LOADS
+XW1 CHOPB VSS cparasitic c=10f
+XW2 RUN VSS cparasitic c=10f
+XW3 CLOCKB VSS cparasitic c=10f
+XW4 CLOCK VSS cparasitic c=10f
+XW5 LAGB VSS cparasitic c=10f
+XW6 LAG VSS cparasitic c=10f
+XW7 LATCHA VSS cparasitic c=10f
+XW8 LATCHB VSS cparasitic c=10f
+XW9 LATCHAB VSS cparasitic c=10f
+XW10 LATCHBB VSS cparasitic c=10f
+XW11 MASTERIN VSS cparasitic c=10f
+XW12 MASTER VSS cparasitic c=10f
+XW13 MASTERKEEP VSS cparasitic c=10f
+XW14 SLAVEIN VSS cparasitic c=10f
+XW15 CROSSED VSS cparasitic c=10f
+XW16 SLAVEKEEP VSS cparasitic c=10f
+XW17 CROSSEDB VSS cparasitic c=10f
+XW18 LATE VSS cparasitic c=10f
+XW19 LATEB VSS cparasitic c=10f
+XW20 SET1 VSS cparasitic c=10f
+XW21 SET2 VSS cparasitic c=10f
 .ends chop_clock

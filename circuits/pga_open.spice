@@ -1,6 +1,6 @@
 .subckt pga_open VDD VSS INP INN OUTP OUTN FBP FBN VOCM IREF G4 G3 G2 G1 G0 CHOP CLK
 Xbias VDD VSS IREF G4 G3 G2 G1 G0 VTAIL VBP VBN VCP VCN gain_bias
-Xclock VDD VSS CLK CHOP PHI1 PHI1B PHI2 PHI2B QUAD1 QUAD1B QUAD2 QUAD2B CHOPB chop_clock
+Xclock VDD VSS CLK CHOP PHI1 PHI1B PHI2 PHI2B CHOPB chop_clock
 Xchopin INP INN GATEP GATEN PHI1 PHI1B PHI2 PHI2B VDD VSS chopper w=24u ng=4 l=0.45u  $ 260 ohm a path at ss_hot, 1.5 V
 Xchopfb FBP FBN FBCP FBCN PHI1 PHI1B PHI2 PHI2B VDD VSS chopper w=2u ng=1 l=0.45u  $ small, it carries gate current only
 Xcore VDD VSS GATEP GATEN OUTP OUTN FBP FBN FBCP FBCN FP FN VOCM VTAIL VBP VBN VCP VCN PHI1 PHI1B PHI2 PHI2B pga_core

@@ -1,21 +1,25 @@
 .subckt ripple_loop VDD VSS OUTP OUTN FP FN VBP VCN PHI1 PHI1B PHI2 PHI2B CHOPB
 
-* ENABLE
-* CHOPB high cuts the loop's supply, so in continuous mode no current of the loop reaches the fold
-* nodes. The cut supply and the integrator are then held at VSS, so no node of the loop floats.
-XENABLE LOOPVDD CHOPB VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1  $ 3 uA at under 10 mV
-XDISCHARGE LOOPVDD CHOPB VSS VSS sg13_hv_nmos w=1u l=1u ng=1  $ holds the cut supply at VSS
-XRESET INTEGRATOR CHOPB VSS VSS sg13_hv_nmos w=1u l=1u ng=1  $ holds the integrator at VSS
+* MODE
+* The loop stays biased in continuous mode, so none of its nodes floats. CHOPB then holds the
+* integrator at its balance through XRESET and opens the two switches to the fold nodes.
+XRUNN RUN CHOPB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1  $ unit inverter
+XRUNP RUN CHOPB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1  $ unit
+XRESET INTEGRATOR CHOPB SUMMING VSS sg13_hv_nmos w=1u l=1u ng=1  $ shorts the Miller capacitor
+XCONNECTP FP RUN CORRECTP VSS sg13_hv_nmos w=2u l=0.45u ng=1  $ a few kohm at the fold node, in a 1.25 uA branch
+XCONNECTN FN RUN CORRECTN VSS sg13_hv_nmos w=2u l=0.45u ng=1  $ matched to XCONNECTP
 
 * RIPPLE SENSE
 * The outputs' ripple is a triangle in phase with the chopping. Capacitors into the sources of two
 * common-gate devices turn its slope into a square current that the in-phase demodulator rectifies.
-* A baseband signal reaches the integrator only as its slope, chopped, so it returns no current at
-* baseband through the bottom chopper and leaves the gain alone.
+* A baseband signal reaches the integrator only as its slope, chopped, so it returns almost no
+* current at baseband through the bottom chopper. The sawtooth that CH_fb's charge leaves on the
+* outputs grows with the signal, and what the loop returns of it lowers the chopped gain by about
+* 0.06 dB.
 XSENSECAPP OUTP SENSESOURCEP cap_cmim w=25.8u l=25.8u  $ 1 pF
 XSENSECAPN OUTN SENSESOURCEN cap_cmim w=25.8u l=25.8u  $ 1 pF
-XSENSEBIASP SENSESOURCEP VBP LOOPVDD VDD sg13_hv_pmos w=1u l=24u ng=1  $ 0.1 uA, a twentieth of a PU
-XSENSEBIASN SENSESOURCEN VBP LOOPVDD VDD sg13_hv_pmos w=1u l=24u ng=1  $ matched to XSENSEBIASP
+XSENSEBIASP SENSESOURCEP VBP VDD VDD sg13_hv_pmos w=1u l=24u ng=1  $ 0.1 uA, a twentieth of a PU
+XSENSEBIASN SENSESOURCEN VBP VDD VDD sg13_hv_pmos w=1u l=24u ng=1  $ matched to XSENSEBIASP
 XGATEP SENSEDRAINP VCN SENSESOURCEP VDD sg13_hv_pmos w=2u l=2u ng=1  $ weak inversion, 1/gm far below the capacitor's 1.6 Mohm at 100 kHz
 XGATEN SENSEDRAINN VCN SENSESOURCEN VDD sg13_hv_pmos w=2u l=2u ng=1  $ matched to XGATEP
 
@@ -32,17 +36,17 @@ XCHOPMIRROR MIRROR SUMMING MIRRORA MIRRORB PHI1 PHI1B PHI2 PHI2B VDD VSS chopper
 XMIRRORA MIRRORA MIRROR VSS VSS sg13_hv_nmos w=4u l=100u ng=1  $ diode in the straight phase, long for a low gm/ID
 XMIRRORB MIRRORB MIRROR VSS VSS sg13_hv_nmos w=4u l=100u ng=1  $ diode in the crossed phase
 XAMPLIFIER INTEGRATOR SUMMING VSS VSS sg13_hv_nmos w=4u l=100u ng=1  $ the mirror's geometry and current, so the summing node sits at the diode voltage
-XAMPLIFIERLOAD INTEGRATOR VBP LOOPVDD VDD sg13_hv_pmos w=1u l=24u ng=1  $ 0.1 uA, as the sense branches
+XAMPLIFIERLOAD INTEGRATOR VBP VDD VDD sg13_hv_pmos w=1u l=24u ng=1  $ 0.1 uA, as the sense branches
 XINTEGRATE INTEGRATOR SUMMING cap_cmim w=45u l=45u  $ 3 pF sets the loop's unity gain near 10 kHz
 
 * CORRECTING TRANSCONDUCTOR
-* The pair compares the integrator with the mirror's diode voltage, the summing node's level. Its drains feed
-* the fold nodes ahead of the bottom chopper, and two sinks return its common-mode current.
-XCORRECTTAIL CORRECTSOURCE VBP LOOPVDD VDD sg13_hv_pmos w=12u l=12u ng=1  $ 1 PU, 2.5 uA, a range of +/-1.25 uA
-XCORRECTP FP INTEGRATOR CORRECTSOURCE CORRECTSOURCE sg13_hv_pmos w=2u l=20u ng=1  $ strong inversion, low gm for a wide input range
-XCORRECTN FN MIRROR CORRECTSOURCE CORRECTSOURCE sg13_hv_pmos w=2u l=20u ng=1  $ matched to XCORRECTP
-XRETURNFEED RETURN VBP LOOPVDD VDD sg13_hv_pmos w=12u l=12u ng=1  $ 1 PU, 2.5 uA into the return diode
+* The pair compares the integrator with the mirror's diode voltage, the summing node's level. Its
+* drains feed the fold nodes ahead of the bottom chopper, and two sinks return its common-mode current.
+XCORRECTTAIL CORRECTSOURCE VBP VDD VDD sg13_hv_pmos w=12u l=12u ng=1  $ 1 PU, 2.5 uA, a range of +/-1.25 uA
+XCORRECTP CORRECTP INTEGRATOR CORRECTSOURCE CORRECTSOURCE sg13_hv_pmos w=2u l=20u ng=1  $ strong inversion, low gm for a wide input range
+XCORRECTN CORRECTN MIRROR CORRECTSOURCE CORRECTSOURCE sg13_hv_pmos w=2u l=20u ng=1  $ matched to XCORRECTP
+XRETURNFEED RETURN VBP VDD VDD sg13_hv_pmos w=12u l=12u ng=1  $ 1 PU, 2.5 uA into the return diode
 XRETURNDIODE RETURN RETURN VSS VSS sg13_hv_nmos w=4u l=20u ng=1  $ 2.5 uA
-XRETURNP FP RETURN VSS VSS sg13_hv_nmos w=2u l=20u ng=1  $ 1.25 uA out of FP
-XRETURNN FN RETURN VSS VSS sg13_hv_nmos w=2u l=20u ng=1  $ 1.25 uA out of FN
+XRETURNP CORRECTP RETURN VSS VSS sg13_hv_nmos w=2u l=20u ng=1  $ 1.25 uA back out of the P side
+XRETURNN CORRECTN RETURN VSS VSS sg13_hv_nmos w=2u l=20u ng=1  $ 1.25 uA back out of the N side
 .ends ripple_loop

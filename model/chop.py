@@ -1,14 +1,18 @@
+import re
 import sys
+from pathlib import Path
 
-import numpy as np
+from measure.waves import MeasurementError
 
 from . import amplifier as amp
 from .bench import NOISE_GRID, block_runs, environment, loop_parameters, noise_fits
-from .runs import Folder, RunError, series
+from .runs import Folder, RunError, point, series
 
 CHOP_FREQUENCY = 100e3  # CLK of the chopped runs is 200 kHz, divided by two inside
 SIGNAL = 5e3  # bridge signal of the chopped comparison run
-GATE_POINT = 1  # 1 kHz, the middle of the gate run's three frequencies
+GATE_POINTS = 3  # 100 Hz, 1 kHz and 10 kHz in the gate run
+GATE_POINT = 1
+SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 
 # Devices whose flicker the choppers move to f_ch, by block run: everything of gm_in and gm_fb enters
 # the fold nodes ahead of the bottom chopper, and the sinks and loads sit outside the cascodes.
@@ -20,17 +24,37 @@ CHOPPED = {
 }
 
 
+def feedback_chopper(path):
+    """Width, fingers and length of the feedback chopper of pga_open, as .param values of the gate run."""
+    line = re.search(r"^Xchopfb\s.*$", Path(path).read_text(), re.M | re.I)
+    if not line:
+        raise RunError(f"{path}: no Xchopfb")
+    sizes = {}
+    for name in ["w", "ng", "l"]:
+        value = re.search(rf"\b{name}=([\d.]+)([munp]?)\b", line[0], re.I)
+        if not value:
+            raise RunError(f"{path}: Xchopfb has no {name}")
+        sizes[f"chop_{name}"] = float(value[1]) * SCALE[value[2].lower()]
+    return sizes
+
+
 def gate_capacitance(gate):
-    """C_e of one gm_fb gate alone and of one gate net of the core as drawn, the follower ratio of the
-    pair's sources, and C_e worked out from the devices' own capacitances:
-        C_e = sum over Msub and Mmain of C_gdol + (1 - follow) (C_gs + C_gb + C_gsol)
+    """C_e of one gm_fb gate alone and of one net that the feedback chopper swaps, the follower ratio
+    of the pair's sources, and the gate's C_e worked out from the devices' own capacitances:
+        C_e = sum over Msub and Mmain of C_gd + C_gdol + (1 - follow) (C_gs + C_gb + C_gsol)
     since the drains stay put while the sources and wells follow the gates."""
-    follow = gate["follow"][GATE_POINT]
+    for name in ["ce", "ce_net"]:
+        values = series(gate, name, GATE_POINTS)
+        if values.min() <= 0 or values.max() > 1.01 * values.min():
+            raise amp.ModelError(f"the gate run's {name} is not one capacitance from 100 Hz to 10 kHz: {values}")
+    follow = point(gate, "follow", GATE_POINT)
+    if not gate.get("cgs"):
+        raise RunError("the gate run printed no device capacitances")
     physics = 0.0
     for device in gate["cgs"]:
-        physics += gate["cgdol"][device] + gate["cgd"][device]
-        physics += (1 - follow) * (gate["cgs"][device] + gate["cgb"][device] + gate["cgsol"][device])
-    return gate["ce"][GATE_POINT], gate["ce_core"][GATE_POINT], follow, physics
+        part = {name: point(gate, name, device) for name in ["cgs", "cgd", "cgb", "cgsol", "cgdol"]}
+        physics += part["cgd"] + part["cgdol"] + (1 - follow) * (part["cgs"] + part["cgb"] + part["cgsol"])
+    return point(gate, "ce", GATE_POINT), point(gate, "ce_net", GATE_POINT), follow, physics
 
 
 def chopped_noise(folder, fits, gin):
@@ -41,7 +65,7 @@ def chopped_noise(folder, fits, gin):
         flicker, _ = folder.device_noise(deck, "_flicker")
         chopped[block] = amp.chopped_fit(fits[block], amp.kept_share(flicker, CHOPPED[deck]), CHOP_FREQUENCY)
     density = amp.input_noise(NOISE_GRID, chopped["gm_in"], [chopped["gm_fb"], chopped["rt_stage"]], gin)
-    return amp.band_noise(NOISE_GRID, density)[0], chopped
+    return amp.band_noise(NOISE_GRID, density)[0]
 
 
 def evaluate(folder):
@@ -50,56 +74,62 @@ def evaluate(folder):
     loop = loop_parameters(folder, gm_fb)
 
     # SWITCHED GATES
-    # The whole net between the feedback chopper and the gates is swapped at each edge, so the core
-    # run's C_e, with its wiring, sets the load.
-    gate, core, follow, physics = gate_capacitance(folder.run("gm_fb_gate.sp", fold=fold))
-    conductance = amp.switched_conductance(CHOP_FREQUENCY, core)
+    # Every edge swaps the whole net between the feedback chopper and the gates, wiring included, so
+    # the swapped net's C_e sets the load, not the gate's alone.
+    sizes = feedback_chopper(folder.path / "pga_open.spice")
+    gate, net, follow, physics = gate_capacitance(folder.run("gm_fb_gate.sp", fold=fold, **sizes))
+    conductance = amp.switched_conductance(CHOP_FREQUENCY, net)
     shift = float(amp.chopped_shift(gin[31], loop["gfb_main"], loop["resistance"], loop["capacitance"],
                                     conductance, SIGNAL))
+    loop_gain = loop["gfb_main"] * abs(amp.transimpedance(loop["resistance"], loop["capacitance"], SIGNAL))
 
     # NOISE
     # An estimate: ngspice has no periodic noise analysis, so the chopped noise is built from the
     # continuous .noise runs.
-    noise_rms, chopped = chopped_noise(folder, noise_fits(folder), gin[31])
-
-    # WHOLE AMPLIFIER
-    transistors = folder.run("chopped.sp")
-    transistor_shift = transistors["chopped"][31] - transistors["continuous"][31]
+    noise_rms = chopped_noise(folder, noise_fits(folder), gin[31])
 
     return {
-        "shift": shift, "conductance": conductance, "gate": gate, "core": core, "follow": follow,
-        "physics": physics, "gfb_main": loop["gfb_main"], "resistance": loop["resistance"],
-        "capacitance": loop["capacitance"], "noise_rms": noise_rms, "chopped_fits": chopped,
-        "chopped_db": transistors["chopped"][31], "continuous_db": transistors["continuous"][31],
-        "transistor_shift": transistor_shift,
+        "model_chop_shift_db": shift,
+        "model_chop_conductance_us": conductance * 1e6,
+        "model_chop_ce_ff": gate * 1e15,
+        "model_chop_ce_net_ff": net * 1e15,
+        "model_chop_ce_physics_ff": physics * 1e15,
+        "model_chop_follow": follow,
+        "model_chop_loop_gain": loop_gain,
+        "model_chop_noise_nv": noise_rms * 1e9,
     }
+
+
+def compare(folder, model):
+    """The transistors' chopped and continuous gain at code 31 from one whole-amplifier run."""
+    transistors = folder.run("chopped.sp")
+    chopped, continuous = point(transistors, "chopped", 31), point(transistors, "continuous", 31)
+    return {
+        "chop_gain_db": chopped,
+        "chop_continuous_gain_db": continuous,
+        "chop_shift_db": chopped - continuous,
+        "model_chop_shift_error_db": abs(model["model_chop_shift_db"] - (chopped - continuous)),
+    }
+
+
+def report(figures):
+    for name, value in figures.items():
+        if name == "model_chop_noise_nv":
+            print("# estimate from .noise with the chopped flicker moved to f_ch, as ngspice has no"
+                  " periodic noise analysis")
+        print(f"{name} = {value:.6g}")
 
 
 def main():
     try:
         folder, header, netlist = environment()
-        result = evaluate(Folder(folder, header, netlist))
-    except (RunError, amp.ModelError, ValueError, RuntimeError) as error:
+        folder = Folder(folder, header, netlist)
+        model = evaluate(folder)
+        report(model)
+        report(compare(folder, model))
+    except (RunError, amp.ModelError, MeasurementError, ValueError, RuntimeError) as error:
         print(f"model_chop: {error}", file=sys.stderr)
         return 1
-    figures = {
-        "model_chop_shift_db": result["shift"],
-        "model_chop_conductance_us": result["conductance"] * 1e6,
-        "model_chop_ce_ff": result["gate"] * 1e15,
-        "model_chop_ce_core_ff": result["core"] * 1e15,
-        "model_chop_ce_physics_ff": result["physics"] * 1e15,
-        "model_chop_follow": result["follow"],
-        "model_chop_loop_gain": result["gfb_main"] * abs(amp.transimpedance(result["resistance"], result["capacitance"], SIGNAL)),
-        "chop_gain_db": result["chopped_db"],
-        "chop_continuous_gain_db": result["continuous_db"],
-        "chop_shift_db": result["transistor_shift"],
-        "model_chop_shift_error_db": abs(result["shift"] - result["transistor_shift"]),
-    }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print("# model_chop_noise_nv is an estimate from .noise with the chopped flicker moved to f_ch;"
-          " ngspice has no periodic noise analysis")
-    print(f"model_chop_noise_nv = {result['noise_rms'] * 1e9:.6g}")
     return 0
 
 

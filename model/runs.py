@@ -116,3 +116,10 @@ def series(values, name, count):
     if missing:
         raise RunError(f"'{name}' misses index {missing[0]}")
     return np.array([values[name][index] for index in range(count)])
+
+
+def point(values, name, key):
+    """One printed value, which must be there."""
+    if key not in values.get(name, {}):
+        raise RunError(f"no '{name} {key}' in the run's data")
+    return values[name][key]

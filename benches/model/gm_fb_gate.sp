@@ -1,4 +1,4 @@
-Model run of the gm_fb gate capacitance under a differential swing, alone and in the core
+Model run of the gm_fb gate capacitance under a differential swing, alone and as swapped in the core
 .include setup.inc
 
 * SUPPLY AND BIAS LINES
@@ -18,19 +18,21 @@ Vfp fp 0 {fold}
 Vfn fn 0 {fold}
 Xfb vdd 0 fbp fbn vocm vbp vbn fp fn gm_fb
 
-* CORE
-* The same drive on the gate nets of the core as drawn, with every other port held where the
-* loop holds it over a chopping edge: outputs and sense inputs at VOCM, fold nodes at their level,
-* choppers in the straight phase. The wiring of the gate nets is switched with the gates.
-Ecorep core_gatep vocm od 0 0.5
-Ecoren core_gaten vocm od 0 -0.5
+* SWAPPED NETS
+* The same drive on the nets that the feedback chopper swaps: gm_fb's gates in the core as drawn,
+* their wiring, and the chopper's own switch side. Every other port sits where the loop holds it
+* over a chopping edge: outputs and sense inputs at VOCM, fold nodes at their level, choppers in the
+* straight phase.
+Enetp netp vocm od 0 0.5
+Enetn netn vocm od 0 -0.5
 Vcorefp core_fp 0 {fold}
 Vcorefn core_fn 0 {fold}
 Vphi1 phi1 0 {vdd}
 Vphi1b phi1b 0 0
 Vphi2 phi2 0 0
 Vphi2b phi2b 0 {vdd}
-Xcore vdd 0 vocm vocm vocm vocm vocm vocm core_gatep core_gaten core_fp core_fn vocm vtail vbp vbn vcp vcn
+Xchopfb vocm vocm netp netn phi1 phi1b phi2 phi2b vdd 0 chopper w={chop_w} ng={chop_ng} l={chop_l}
+Xcore vdd 0 vocm vocm vocm vocm vocm vocm netp netn core_fp core_fn vocm vtail vbp vbn vcp vcn
 + phi1 phi1b phi2 phi2b pga_core
 
 .control
@@ -51,14 +53,14 @@ destroy all
 * One gate moves by half the drive, so its capacitance is its current over 2 pi f times 0.5.
 ac dec 1 100 10k
 let gate = -imag(i(Efbp))/(2*pi*real(frequency)*0.5)
-let core = -imag(i(Ecorep))/(2*pi*real(frequency)*0.5)
+let net = -imag(i(Enetp))/(2*pi*real(frequency)*0.5)
 let follow = real(v(xfb.sp) - v(vocm))/0.5
 let index = 0
 while index < length(frequency)
   let value = gate[index]
   echo "data ce $&index $&value"
-  let value = core[index]
-  echo "data ce_core $&index $&value"
+  let value = net[index]
+  echo "data ce_net $&index $&value"
   let value = follow[index]
   echo "data follow $&index $&value"
   let index = index + 1

@@ -37,6 +37,29 @@ through a bank of 3 + 31 - code switched diode units, so A(code) = A(31) * 3 / (
 gm_in, gm_fb, rt_stage and cmfb are drawn as one core cell, pga_core, which pga_open wires to
 gain_bias; gain_bias stays a schematic. The IP's datasheet is doc/datasheet.md.
 
+## Modes
+
+With CHOP low the amplifier runs continuously, as above. The choppers are then held in the
+straight phase, with 260 ohm or less in each input path, the ripple loop is biased but kept off
+the fold nodes, and the clock generator is held in reset whatever CLK does.
+
+With CHOP high the amplifier chops at half the CLK frequency. chop_clock divides CLK by two, so
+both phases last one CLK period whatever CLK's duty, and makes two non-overlapping phases with
+12 to 36 ns between them. CH_in swaps the bridge pins ahead of gm_in, CH_fb swaps FBP and FBN
+ahead of gm_fb's gates (cmfb still senses the outputs directly), and inside rt_stage the bottom
+chopper sits between the fold nodes and the NMOS cascodes and the top chopper between the loads
+and the PMOS cascodes. The offset and flicker noise of gm_in, gm_fb, the fold sinks and the loads
+then appear at the chopping frequency, as a triangle ripple on the outputs. The ripple loop
+senses the slope of the outputs through two 1 pF capacitors, demodulates it in phase, integrates
+it on a Miller capacitor and feeds a correcting current into the fold nodes ahead of the bottom
+chopper. All four choppers are one cell, `chopper`, sized by parameters.
+
+| Cell | File | Drawn |
+|---|---|---|
+| chopper | circuits/chopper.spice | as CH_bot and CH_top inside rt_stage; CH_in and CH_fb are schematics |
+| chop_clock | circuits/chop_clock.spice | no |
+| ripple_loop | circuits/ripple_loop.spice | no |
+
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
@@ -46,6 +69,8 @@ gain_bias; gain_bias stays a schematic. The IP's datasheet is doc/datasheet.md.
 | VOCM | input | Output common-mode reference, VDD/2, gate load only |
 | IREF | input | 5 uA drawn out of the pin to VSS |
 | G4 to G0 | input | Gain code, VDD-level CMOS, code 31 is the highest gain |
+| CHOP | input | Mode, VDD-level CMOS: 0 continuous, 1 chopped |
+| CLK | input | Chopping clock at twice the chopping frequency (200 kHz nominal), VDD-level CMOS, any duty from 45 to 55% |
 
 ## Results
 

@@ -168,3 +168,66 @@ datasheet's application notes, and none was designed out.
   this drift and sized the top gain at 41 dB for it, and a user needs a temperature calibration.
 - A 10% error of IREF moves the gain by about 0.4 dB and the bandwidth by 5%, because Gm_fb
   grows more slowly with the reference than Gm_in.
+
+## Chopped mode: the first ripple loop fed the signal back
+
+The first ripple loop sensed the outputs with a PMOS pair and demodulated with a clock a quarter
+period late, because the offset's ripple at the outputs is a triangle whose average over each
+phase is zero. On a schematic run at tt with ideal phase sources (a design aid only), the chopped
+gain read 45.4 dB at code 31 and 36.3 dB at code 0, against 40.9 and 20.2 dB in continuous mode.
+The baseband signal, demodulated in quadrature and integrated, leaves a triangle on the
+integrator whose peaks sit mid-phase, and the bottom chopper returns its average at baseband as
+positive feedback. That feedback over the main loop's equals the ripple loop's unity-gain
+frequency over the amplifier's bandwidth, so no sizing of this loop could make it small.
+
+The loop now senses the slope of the outputs through 1 pF capacitors into the sources of two
+common-gate devices, and demodulates in phase. The slope of the offset's triangle is a square in
+phase with the chopping, while a baseband signal reaches the integrator only as its own slope,
+chopped, which the bottom chopper turns into no baseband current. The chopped gain then read
+0.05 dB below continuous mode at both codes.
+
+## Chopped mode: a passive integrator left 31 uV of ripple
+
+With the mirror's output node as the integrator, ten fixed-seed samples at tt (schematic, ideal
+phase sources) left up to 31 uV of input-referred ripple, and the residual grew with how far the
+correcting pair's input sat from balance (0.31 V in the worst sample). The choppers' switched
+junctions at that node leak its deviation back as a conductance, which limited the loop's DC
+gain to about 30. Chopping the mirror as well, so that its mismatch alternates, was not enough.
+
+The integrating capacitor is now a Miller capacitor around a common-source stage with the
+mirror's geometry, so the summing node and every switched node stay at the diode voltage. The
+same three samples then left 0.14 to 0.20 uV of ripple, and the loop settled 70 us after CHOP
+rose.
+
+## Chopped mode: the disabled ripple loop broke the operating point at ss_cold
+
+The first ripple loop cut its own supply in continuous mode and pulled the cut supply and the
+integrator to VSS. Its other nodes then floated between off devices, and every bench's operating
+point failed at ss_cold (gain and offset benches, with the clock held in the straight phase).
+The loop now stays biased in both modes. In continuous mode it shorts its Miller capacitor, so the
+integrator rests at the summing node's level, and two NMOS switches keep its correcting currents
+off the fold nodes. The operating point converges at every corner, and the loop's 5.3 uA are
+drawn in both modes. The sense capacitors load each output by 1 pF in both modes, which lowered
+the bandwidth at tt from 36.6 to 34.3 kHz.
+
+## Chopped mode: clock generators and the simulator
+
+Three clock generators were tried before one converged everywhere.
+
+- A generator with the non-overlap made by two cross-coupled NOR gates, and a divider whose latch
+  clocks were the raw CLK and its complement, lost its operating point at ss_cold and ff_cold.
+  With slow CLK edges both latches were open together for an instant, and the divider toggled on
+  both edges.
+- Latch clocks made as two non-overlapping phases by a second cross-coupled NOR pair stopped the
+  double toggling, but both NOR loops still failed the operating point at the cold corners.
+- The clock as built has no loop that has to settle at the operating point. The latch clocks are
+  plain gates of CLK and a delayed copy, and so is the non-overlap: PHI1 is requested while the
+  divider's output and its delayed copy are both low, PHI2 while both are high. It converges at
+  every corner, divides exactly by two with CLK at 45/55 and gives 12 to 36 ns of gap.
+
+The simulator needed two options of its own in every chopped bench. With the default charge
+tolerance, a time step across a CLK edge settled the divider's latches in the wrong state at some
+corners, or stopped with "timestep too small", and a relative tolerance of 1e-3 did the same at
+tt. chgtol=1e-16 removes both. trtol=50 then halves the time steps after each phase edge. The
+clock's logic uses 1 um channels and 10 fF wire loads on its nodes, which keeps its edges in the
+nanosecond range that the simulator resolves in few steps.
