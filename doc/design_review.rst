@@ -152,3 +152,42 @@ block rows (``fb_...``, ``rt_...``, ``bias_...``) are the project's own rows in 
      - medium
      - gm_in has a VSS port, which ties its substrate ring.
      - LVS of ``gm_in`` in ``signoff/pga_core.toml``.
+   * - C1
+     - Review of the chopper mode. CH_fb swaps gm_fb's gates between the outputs, which loads
+       them with a switched conductance 4 f_ch C_e and lowers the chopped gain by 0.4 to 0.5 dB
+       at 200 kHz.
+     - high
+     - f_ch is 100 kHz. The model carries the switched conductance, with C_e read from a block
+       run of the swapped nets on the drawn core (352 to 369 fF, 0.14 to 0.15 uS).
+     - ``chop_gain_shift`` and ``model_chop_shift_error`` in ``sweeps/chopped.toml``, run by
+       ``make chopped`` and not in CI (see ``signoff/pending``). The model's predicted shift at
+       code 31 is -0.24 to -0.33 dB. The transistors gave -0.39 dB at ss_hot; the other corners
+       have no transistor figure yet.
+   * - C2
+     - Review of the chopper mode. The offset's ripple at f_ch is 0.10 to 0.15 mV input-referred
+       a sigma at 200 kHz, far above the 10 uV target, wherever an unsynchronised ADC samples.
+     - medium
+     - A ripple-reduction loop senses the outputs' slope through 1 pF, demodulates in phase and
+       integrates on a Miller capacitor, with the mirror chopped.
+     - ``chop_ripple`` over ten samples in ``sweeps/chopped.toml``, outside CI. On the schematic
+       with ideal phase sources (a design aid) three samples left 0.14 to 0.20 uV.
+   * - C3
+     - Review of the chopper mode. Phases that copy CLK's duty leave Vos (t1 - t2) / T as
+       offset, 45 uV for a 45/55 CLK.
+     - medium
+     - chop_clock divides CLK by two, so each phase lasts one CLK period, and is held in the
+       straight phase while CHOP is low.
+     - ``chop_clock_block`` with CLK at 45/55 and ``chop_offset`` with CLK at 45/55, both in
+       ``sweeps/chopped.toml``. On the clock's own bench both phases were one CLK period long to
+       within 2 ns at all five corners.
+   * - C4
+     - Review of the chopper mode. Two 1 kohm input switch paths add 6.6 nV/rtHz at 125 C and
+       lose the 25 nV/rtHz stretch row at ss_hot.
+     - low
+     - CH_in transmission gates of 24 um, 260 ohm a path at ss_hot and 1.5 V.
+     - ``noise_top`` and ``noise_top_stretch`` at every corner in CI, continuous mode.
+   * - C5
+     - Review of the whole macro. The macro cannot fit 0.09 mm2.
+     - low
+     - 0.13 mm2 or less.
+     - Not built yet: the macro is drawn in the next step.

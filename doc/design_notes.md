@@ -225,9 +225,27 @@ Three clock generators were tried before one converged everywhere.
   divider's output and its delayed copy are both low, PHI2 while both are high. It converges at
   every corner, divides exactly by two with CLK at 45/55 and gives 12 to 36 ns of gap.
 
+Even with no loop, the clock held in reset failed the whole amplifier's operating point at
+ss_cold (gain, noise, thd and loop benches), while the amplifier with ideal phase sources in its
+place converged. At -40 C a chain of logic gates, each with a gain of hundreds, left gmin and
+source stepping stuck. The divider and the non-overlap logic now run from a supply that a PMOS
+header connects only while CHOP is high, and an NMOS holds it at VSS otherwise. The phase drivers
+stay on VDD, and in continuous mode CHOPB forces PHI1B low and RUN forces PHI2B high. The thd
+bench's operating point at ss_cold then converged. The logic's nodes are held only by leakage
+while its supply is off, so every node gets 1 Tohm to ground (rshunt), which also let the gain
+bench converge at ss_cold before the supply was gated.
+
 The simulator needed two options of its own in every chopped bench. With the default charge
 tolerance, a time step across a CLK edge settled the divider's latches in the wrong state at some
 corners, or stopped with "timestep too small", and a relative tolerance of 1e-3 did the same at
 tt. chgtol=1e-16 removes both. trtol=50 then halves the time steps after each phase edge. The
 clock's logic uses 1 um channels and 10 fF wire loads on its nodes, which keeps its edges in the
 nanosecond range that the simulator resolves in few steps.
+
+## A stopped CLK source still set the time steps
+
+The first continuous runs with the CHOP and CLK pins took 180 s for 2 ms of the thd bench at tt,
+against 5 s before. The board's CLK source had an amplitude of zero in continuous runs but kept
+its 5 us period, and every edge it would have had was a breakpoint of the transient. A stopped
+clock now starts its first edge after a second, and the same run took 63 s. The remaining factor
+of about twelve against the first amplifier is not understood yet.
