@@ -75,6 +75,10 @@ def built_devices(folder):
                 continue
             if words[0].lower() == ".subckt":
                 block = words[1]
+                for word in words[2:]:
+                    if "=" in word:
+                        name, value = word.split("=", 1)
+                        parameters[name] = evaluate(value, parameters)
             elif words[0].lower() == ".param":
                 for word in words[1:]:
                     name, value = word.split("=", 1)

@@ -202,16 +202,17 @@ side and joins the pads through a channel of Metal4 tracks above them.
 |---|---|---|
 | gm_in | Pair in 6 rows of 40 two-finger units, ABBA and BAAB rows alternating, a dummy at each row end; replica rows below and above; tail and replica tail interdigitated | 15,265 |
 | gm_fb | Each side one row of Msub Msub Mmain Msub Msub Mmain Msub Msub units (pattern built from m_split in circuits/gm_fb.spice), N side mirrored below P; triode halves and replica interdigitated with the follower in one well; tails common-centroid | 10,318 |
-| rt_stage | Tracked and fixed sinks of both sides in five common-centroid rows about the replica diode; loads and split loads interdigitated; cascodes paired; the two MIM halves side by side in one orientation | 16,249 |
+| rt_stage | Tracked and fixed sinks of both sides in five common-centroid rows about the replica diode; loads and split loads interdigitated; cascodes paired; the two MIM halves side by side in one orientation; each chopper a row of eight 4 um fingers in the order Y A Z B Y B Z A Y beside the cascodes it feeds, NMOS and PMOS rows alike | 16,702 |
 | cmfb | Pair devices as a cross-coupled quad; tails and their diode common-centroid | 6,654 |
-| pga_core | The four blocks and the channel | 72,513 |
+| pga_core | The four blocks and the channel | 76,512 |
 
-Areas are signoff's `area_um2` figures of that CI run, each cell's bounding box with its
-ThickGateOx margin. The core is 0.073 mm2, over the plan's 0.06 mm2 budget, mostly because the
-channel runs over the full width and the blocks differ in height. `make extracted` extracts
-pga_core with `signoff extract` and merges each device's parallel fingers with `layout/merge.py`
-(816 fingers into 45 devices, every capacitor kept), which signoff/pga.toml simulates as the
-core's extraction. `make picture` draws the picture with `doc/core_picture.py` from build/gds/pga_core.gds.
+Areas are signoff's `area_um2` figures, each cell's bounding box with its ThickGateOx margin.
+The core is 0.077 mm2, over the plan's 0.06 mm2 budget, mostly because the channel runs over the
+full width and the blocks differ in height. The choppers of rt_stage sit left of its cascodes,
+and their phase nets run in the channel beside the bias nets, away from the signal pairs.
+`make extracted` extracts pga_core with `signoff extract` and merges each device's parallel
+fingers with `layout/merge.py` (848 fingers into 61 devices, every capacitor kept), which
+signoff/pga.toml simulates as the core's extraction. `make picture` draws the picture with `doc/core_picture.py` from build/gds/pga_core.gds.
 
 ## Set-up
 
@@ -237,6 +238,9 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on the pending
 | signoff/pga.toml | models | Every locked row on the whole amplifier with the extracted core, the model bench with model_gain and model_min_step, and the cmfb_reversed and bank_group_short faults |
 | signoff/pga_core.toml | analog | DRC, LVS and extraction of the four blocks and pga_core, one row a cell, and the gm_fb_unit_slip fault |
 | signoff/blocks.toml | models | The project's block rows that read device internals, on the schematics |
+
+The chopped mode's benches and rows are in sweeps/chopped.toml, which includes signoff/pga.toml,
+and `make chopped` runs them outside CI. They are not in CI yet, and signoff/pending says why.
 
 `make crossings` and `make mismatch` run the sweeps that are too long for CI, and `make sweeps`
 writes doc/sweeps.md from them. Both together took 7 min 55 s of wall time and 29 CPU-minutes with
