@@ -75,8 +75,8 @@ chopper. All four choppers are one cell, `chopper`, sized by parameters.
 ## Results
 
 The table below was made by `doc/results_table.py` from the `spec/values.csv` files of the
-clean-clone CI run of commit e6c6d37 (2026-12-20, `make check`, SIGNOFF PASS for all three
-configurations).
+clean-clone CI run of commit 3fe7328 (2026-12-20, `make check`, SIGNOFF PASS for all three
+configurations). Every row ran in continuous mode, with CHOP and CLK low.
 
 - Rows marked "extracted core" simulate the whole amplifier with the drawn core (gm_in, gm_fb,
   rt_stage, cmfb and the straps between them) from its extraction, with parallel fingers merged,
@@ -97,48 +97,50 @@ targets.
 |---|---|---|---|---|---|---|---|
 | gain_top | dB | 41 | 42.05 | 39.85 | 42.01 | 39.78 | extracted core |
 | gain_span | dB | 20.71 | 20.48 | 20.96 | 20.51 | 20.99 | extracted core |
-| gain_monotonic | dB | 0.2593 | 0.2581 | 0.2621 | 0.2582 | 0.2623 | extracted core |
-| bandwidth | kHz | 36.63 | 40.01 | 29.36 | 43.98 | 32.23 | extracted core |
-| thd_top | dB | -69.9 | -66.6 | -71.39 | -68.24 | -73.31 | extracted core |
-| thd_top_stretch | dB | -69.9 | -66.6 | -71.39 | -68.24 | -73.31 | extracted core |
-| noise_top | nV/rtHz | 18.81 | 15.96 | 24.44 | 15.01 | 23.23 | extracted core |
-| noise_top_stretch | nV/rtHz | 18.81 | 15.96 | 24.44 | 15.01 | 23.23 | extracted core |
-| offset_sigma | mV | 0.469 |  |  |  |  | extracted core, sigma of 30 samples |
-| cmrr | dB | 91.55 |  |  |  |  | extracted core, worst of the samples |
-| pm_diff | deg | 90.05 | 90.05 | 90.04 | 90.06 | 90.05 | extracted core |
-| pm_cm | deg | 71.65 | 72.69 | 72.16 | 71.58 | 70.93 | extracted core |
-| powerup | us | 82.14 | 95.52 | 93.15 | 74.88 | 70.75 | extracted core |
-| supply_current | uA | 145.8 |  |  |  |  | extracted core |
+| gain_monotonic | dB | 0.2593 | 0.2581 | 0.2621 | 0.2581 | 0.2623 | extracted core |
+| bandwidth | kHz | 34.33 | 37.38 | 27.41 | 41.37 | 30.31 | extracted core |
+| thd_top | dB | -70.94 | -67.26 | -72.74 | -69.06 | -74.77 | extracted core |
+| thd_top_stretch | dB | -70.94 | -67.26 | -72.74 | -69.06 | -74.77 | extracted core |
+| noise_top | nV/rtHz | 18.93 | 16.08 | 24.68 | 15.08 | 23.36 | extracted core |
+| noise_top_stretch | nV/rtHz | 18.93 | 16.08 | 24.68 | 15.08 | 23.36 | extracted core |
+| offset_sigma | mV | 0.3435 |  |  |  |  | extracted core, sigma of 30 samples |
+| cmrr | dB | 91.64 |  |  |  |  | extracted core, worst of the samples |
+| pm_diff | deg | 90.29 | 90.3 | 90.32 | 90.26 | 90.27 | extracted core |
+| pm_cm | deg | 75.26 | 76.57 | 76.11 | 74.84 | 74.2 | extracted core |
+| powerup | us | 85.61 | 98.41 | 95.53 | 75.62 | 74.37 | extracted core |
+| supply_current | uA | 151.1 |  |  |  |  | extracted core |
 | function_typical | dB | 40.93 |  |  |  |  | extracted core |
 | function | dB | 40.93 | 41.98 | 39.75 | 41.94 | 39.69 | extracted core |
-| model_gain | dB | 0.03295 | 0.04191 | 0.02454 | 0.03892 | 0.022 | model |
+| model_gain | dB | 0.03321 | 0.04236 | 0.02501 | 0.03906 | 0.02226 | model |
 | model_min_step | dB | 0.2594 | 0.2582 | 0.2621 | 0.2583 | 0.2623 | model |
 | gm_in_transconductance | uS | 486.6 | 620.1 | 352.3 | 635.1 | 359.4 | extracted cell |
 | gm_fb_linearity | % | 0.2099 | 0.3592 | 0.1395 | 0.3066 | 0.06654 | extracted cell |
-| rt_stage_capacitance | pF | 3.082 | 3.381 | 3.383 | 2.781 | 2.784 | extracted cell |
+| rt_stage_capacitance | pF | 3.081 | 3.38 | 3.383 | 2.781 | 2.783 | extracted cell |
 | cmfb_gain | V/V | 1.93 | 1.853 | 1.937 | 1.871 | 1.972 | extracted cell |
 | pga_core_gain | dB | 40.98 | 42.04 | 39.83 | 41.98 | 39.74 | extracted cell |
 | fb_triode_overdrive | V | 0.5591 | 0.5044 | 0.676 | 0.4824 | 0.6468 | schematic |
-| fb_linearity | % | 0.2002 | 0.3497 | 0.1292 | 0.2997 | 0.05912 | schematic |
+| fb_linearity | % | 0.2002 | 0.3496 | 0.1293 | 0.2997 | 0.05917 | schematic |
 | fb_headroom | V | 0.4659 | 0.2282 | 0.3319 | 0.6395 | 0.6777 | schematic |
 | bias_cascode_n | V | 0.2571 | 0.2238 | 0.3406 | 0.2078 | 0.3157 | schematic |
 | bias_cascode_p | V | 0.2558 | 0.2305 | 0.2986 | 0.2287 | 0.2945 | schematic |
-| rt_cm_shift | mV | 0.3916 | 0.5303 | 0.5719 | 0.2989 | 0.4044 | schematic |
-| rt_headroom | V | 0.2442 | 0.2195 | 0.2645 | 0.2169 | 0.2821 | schematic |
-| rt_pm_cm | deg | 71.98 | 73.05 | 72.56 | 71.79 | 71.25 | schematic |
+| rt_cm_shift | mV | 0.3914 | 0.5324 | 0.5703 | 0.2987 | 0.4007 | schematic |
+| rt_headroom | V | 0.2358 | 0.21 | 0.2687 | 0.2115 | 0.2741 | schematic |
+| rt_pm_cm | deg | 71.94 | 73.01 | 72.52 | 71.75 | 71.21 | schematic |
 
-The bandwidth is lower than in the run of commit 6a0363a (29.4 against 32.7 kHz at ss_hot),
-because the ADC's 2 pF sampling capacitor now loads the outputs in every small-signal run. Before,
-ngspice's sw element left it open in .ac and .noise (see doc/design_notes.md). The transient rows
-are unchanged. Runs outside CI are recorded in doc/sweeps.md (offset and CMRR over 300 samples at
-tt and 30 at ss_hot and ff_cold, the gain steps over 30 samples, and eight crossed corners, where
-every row was met) and in doc/characterisation.md.
+The bandwidth is 6 to 7% lower than in the run of commit e6c6d37 (27.4 against 29.4 kHz at
+ss_hot), because the ripple loop's 1 pF sense capacitors load each output in both modes. The
+noise at ss_hot rose from 24.44 to 24.68 nV/rtHz with the input chopper's two 260 ohm paths, so
+the stretch row still holds, and the supply current from 145.8 to 151.1 uA with the ripple loop's
+bias. The offset sigma of 30 samples reads 0.344 mV against 0.469 mV before, because the new
+devices change which draw each seed gives. Runs outside CI are recorded in doc/sweeps.md and
+doc/characterisation.md, from commit 6a0363a and e6c6d37, before the chopper cells existed.
 
-That CI run took 308 s of wall time and 21.6 CPU-minutes (`time bash .ci/run` on 8 cores), well
-inside the 90 CPU-minutes that `make check` may take. The model bench is the longest, about 55 s
-of CPU a corner, and its planted fault runs it again at each corner. The thd bench takes 29 to
-33 s a corner, for 2 ms of settling and one analysed 10 ms period with the ADC switching every
-25 us.
+That CI run took 951 s of wall time and 83.4 CPU-minutes (`time bash .ci/run` on 8 cores),
+inside the 90 CPU-minutes that `make check` may take, and about 45 minutes of wall time on two
+cores. Against the run of e6c6d37 (21.6 CPU-minutes) every transient now takes about four times
+as long, with the choppers, the ripple loop and the clock's unpowered logic in the netlist; the
+cause is not understood yet (doc/design_notes.md). The thd bench takes about 2 CPU-minutes a
+corner.
 
 ## Model
 
@@ -188,6 +190,20 @@ The bank_group_short fault draws the 16-unit group of the gain bank with 15 unit
 and 16 set the same tail current. The CI run caught it on model_min_step, which read 0 dB at all
 five corners. In a `signoff sim` run of the patched copy at tt, gain_error_db stayed at 0.033 dB,
 because the model reads Gm_in per code from the patched bank.
+
+### Chopped mode
+
+The command bench `model_chop` (sweeps/chopped.toml, outside CI) predicts how much chopping
+lowers the gain. At every phase edge CH_fb moves each of gm_fb's gate nets from one output to the
+other, so each output carries a switched conductance G_sw = 4 f_ch C_e, which adds to 1/Zt in
+A = Gm_in Zt / (1 + Gm_fb,main Zt). C_e comes from an .ac run of the swapped nets on the drawn
+core with the chopper's switch side (benches/model/gm_fb_gate.sp): 352 to 369 fF, of which gm_fb's
+own devices give 204 to 224 fF. With G_sw of 0.14 to 0.15 uS the predicted shift at code 31 is
+-0.24 to -0.33 dB. The bench compares it with a chopped and a continuous transient of the whole
+amplifier, which ran to the end only at ss_hot (-0.39 dB, 0.059 dB from the model). It also
+prints the chopped 0.1 to 10 Hz input noise, 22 to 42 nV rms, an estimate from the blocks' .noise
+fits with the chopped devices' flicker moved to f_ch, since ngspice has no periodic noise
+analysis.
 
 ## Layout
 

@@ -247,5 +247,6 @@ nanosecond range that the simulator resolves in few steps.
 The first continuous runs with the CHOP and CLK pins took 180 s for 2 ms of the thd bench at tt,
 against 5 s before. The board's CLK source had an amplitude of zero in continuous runs but kept
 its 5 us period, and every edge it would have had was a breakpoint of the transient. A stopped
-clock now starts its first edge after a second, and the same run took 63 s. The remaining factor
-of about twelve against the first amplifier is not understood yet.
+clock now starts its first edge after a second, and the same run took 63 s. That is still about
+twelve times the first amplifier's 5 s for 2 ms (its whole 12 ms record took 30 s), and the
+whole CI run took 83.4 CPU-minutes against 21.6. The cause is not understood yet.
