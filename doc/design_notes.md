@@ -250,3 +250,13 @@ its 5 us period, and every edge it would have had was a breakpoint of the transi
 clock now starts its first edge after a second, and the same run took 63 s. That is still about
 twelve times the first amplifier's 5 s for 2 ms (its whole 12 ms record took 30 s), and the
 whole CI run took 83.4 CPU-minutes against 21.6. The cause is not understood yet.
+
+## A delayed release of the clock broke the continuous start-up at ss_cold
+
+To make the gated logic power up in a known state, RUN was made to rise about 150 ns after CHOP
+through a weak PMOS into a 160 fF gate capacitor, and a 0.5 pF reservoir was put on the logic
+supply. The clock's own bench then ran to the end in eight of ten runs instead of six. In the
+clean-clone CI run of that change the powerup bench at ss_cold, a continuous-mode run with CHOP
+low, stopped with "timestep too small" at node iref 22 us into the supply ramp, so the powerup
+row and the cmfb_reversed fault failed. The change was taken back, and the clock as built is the
+one that the clean-clone CI run of b7ca5ca signed off.
