@@ -137,7 +137,8 @@ doc/characterisation.md, from commit 6a0363a and e6c6d37, before the chopper cel
 
 That CI run took 951 s of wall time and 83.4 CPU-minutes (`time bash .ci/run` on 8 cores),
 inside the 90 CPU-minutes that `make check` may take, and about 45 minutes of wall time on two
-cores. Against the run of e6c6d37 (21.6 CPU-minutes) every transient now takes about four times
+cores. A later clean-clone run of the same circuits (commit 883a23d) took 1066 s and 89.7
+CPU-minutes, at the edge of that budget. Against the run of e6c6d37 (21.6 CPU-minutes) every transient now takes about four times
 as long, with the choppers, the ripple loop and the clock's unpowered logic in the netlist; the
 cause is not understood yet (doc/design_notes.md). The thd bench takes about 2 CPU-minutes a
 corner.
