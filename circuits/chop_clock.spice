@@ -1,126 +1,113 @@
-.subckt chop_clock VDD VSS CLK CHOP PHI1 PHI1B PHI2 PHI2B CHOPB
+.subckt chop_clock VDD VSS CLK CHOP VBN PHI1 PHI1B PHI2 PHI2B RESET RUN
+* Every NMOS is 1 um long or more. At 0.45 um the kit's impact-ionisation current in a gate that
+* switches the whole supply stopped ngspice's Newton steps at ff_cold ("timestep too small").
 
-* MODE
-XCHOPBN CHOPB CHOP VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ unit inverter
-XCHOPBP CHOPB CHOP VDD VDD sg13_hv_pmos w=1u l=1u ng=1  $ twice the NMOS width for equal edges
-XRUNN RUN CHOPB VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ unit
-XRUNP RUN CHOPB VDD VDD sg13_hv_pmos w=1u l=1u ng=1  $ unit
+* CLOCK INPUT
+* Two inverters square CLK's 20 ns edges, so the latches' two clocks change within a gate delay.
+* The first is long and slow, so its output takes several nanoseconds to cross the supply.
+XCLOCKBN CLOCKB CLK VSS VSS sg13_hv_nmos w=1u l=4u ng=1
+XCLOCKBP CLOCKB CLK VDD VDD sg13_hv_pmos w=1u l=2u ng=1
+XCLOCKN CLOCK CLOCKB VSS VSS sg13_hv_nmos w=1u l=1u ng=1
+XCLOCKP CLOCK CLOCKB VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 
-* LOGIC SUPPLY
-* The divider and the non-overlap logic are powered only while CHOP is high. In continuous mode
-* their supply is held at VSS and the phase drivers are forced into the straight phase, so the
-* operating point holds no chain of logic gates to solve. At -40 C such a chain, even held in
-* reset, failed the whole amplifier's operating point.
-XHEADER LOGICVDD CHOPB VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1  $ under 10 mV at the logic's peak current
-XFOOTER LOGICVDD CHOPB VSS VSS sg13_hv_nmos w=1u l=1u ng=1  $ holds the logic supply at VSS
+* MISSING-EDGE DETECTOR
+* Each timer node is pulled to VDD during one level of CLK and drained by a weak sink. A CLK that
+* stays in one level for about four periods lets that node fall through the NAND's threshold.
+* Both nodes start at VSS, so after power-up the reset holds until CLK has shown both levels.
+XLOWSEEN LOWSEEN CLOCK VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1  $ on while CLK is low
+XHIGHSEEN HIGHSEEN CLOCKB VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1  $ on while CLK is high
+XLOWDRAIN LOWSEEN VBN VSS VSS sg13_hv_nmos w=0.5u l=100u ng=1  $ about 60 nA, a fortieth of an NU
+XHIGHDRAIN HIGHSEEN VBN VSS VSS sg13_hv_nmos w=0.5u l=100u ng=1  $ as XLOWDRAIN
+XLOWCAP VSS LOWSEEN VSS VSS sg13_hv_nmos w=12u l=12u ng=1  $ 0.7 pF, 17 to 30 us to the threshold
+XHIGHCAP VSS HIGHSEEN VSS VSS sg13_hv_nmos w=12u l=12u ng=1  $ as XLOWCAP
 
-* LATCH CLOCKS
-* The master opens on LATCHA, while CLK and its delayed copy are both high, and the slave on
-* LATCHB, while both are low, so the latches are never open together and no edge can toggle the
-* divider twice. Both are plain gates of CLK, so no loop has to settle at the operating point.
-XCLOCKBN CLOCKB CLK VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ unit
-XCLOCKBP CLOCKB CLK LOGICVDD LOGICVDD sg13_hv_pmos w=1u l=1u ng=1  $ unit
-XCLOCKN CLOCK CLOCKB VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ unit, squares CLK's edge
-XCLOCKP CLOCK CLOCKB LOGICVDD LOGICVDD sg13_hv_pmos w=1u l=1u ng=1  $ unit
-XLAGBN LAGB CLOCK VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1  $ long channel, a few ns of lag
-XLAGBP LAGB CLOCK LOGICVDD LOGICVDD sg13_hv_pmos w=1u l=4u ng=1  $ long channel
-XLAGN LAG LAGB VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1  $ long channel
-XLAGP LAG LAGB LOGICVDD LOGICVDD sg13_hv_pmos w=1u l=4u ng=1  $ long channel
-XLATCHA1 LATCHA CLOCKB VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ NOR of CLOCKB and LAGB
-XLATCHA2 LATCHA LAGB VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ unit
-XLATCHA3 LATCHA CLOCKB LATCHASTACK LOGICVDD sg13_hv_pmos w=1u l=1u ng=1  $ unit
-XLATCHA4 LATCHASTACK LAGB LOGICVDD LOGICVDD sg13_hv_pmos w=1u l=1u ng=1  $ unit
-XLATCHB1 LATCHB CLOCK VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ NOR of CLOCK and LAG
-XLATCHB2 LATCHB LAG VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ unit
-XLATCHB3 LATCHB CLOCK LATCHBSTACK LOGICVDD sg13_hv_pmos w=1u l=1u ng=1  $ unit
-XLATCHB4 LATCHBSTACK LAG LOGICVDD LOGICVDD sg13_hv_pmos w=1u l=1u ng=1  $ unit
-XLATCHABN LATCHAB LATCHA VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ complement for the gates
-XLATCHABP LATCHAB LATCHA LOGICVDD LOGICVDD sg13_hv_pmos w=1u l=1u ng=1  $ unit
-XLATCHBBN LATCHBB LATCHB VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ complement for the gates
-XLATCHBBP LATCHBB LATCHB LOGICVDD LOGICVDD sg13_hv_pmos w=1u l=1u ng=1  $ unit
+* RESET
+* RESET is low only while CHOP is high and both levels of CLK were seen lately.
+XRESETN1 RESET CHOP RESETSTACK1 VSS sg13_hv_nmos w=1u l=1u ng=1
+XRESETN2 RESETSTACK1 LOWSEEN RESETSTACK2 VSS sg13_hv_nmos w=1u l=1u ng=1
+XRESETN3 RESETSTACK2 HIGHSEEN VSS VSS sg13_hv_nmos w=1u l=1u ng=1
+XRESETP1 RESET CHOP VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XRESETP2 RESET LOWSEEN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XRESETP3 RESET HIGHSEEN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XRUNN RUN RESET VSS VSS sg13_hv_nmos w=1u l=1u ng=1
+XRUNP RUN RESET VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 
 * DIVIDER
-* A master-slave toggle. In reset the NAND holds the master's output high and the NOR holds the
-* slave's output low, and every other latch node follows from them, so the operating point has one
-* solution.
-XMASTERINN MASTERIN LATCHA CROSSEDB VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ input gate, open on LATCHA
-XMASTERINP MASTERIN LATCHAB CROSSEDB LOGICVDD sg13_hv_pmos w=0.5u l=1u ng=1  $ unit
-XMASTERNAND1 MASTER MASTERIN MASTERSTACK VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ NAND with RUN
-XMASTERNAND2 MASTERSTACK RUN VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ unit
-XMASTERNAND3 MASTER MASTERIN LOGICVDD LOGICVDD sg13_hv_pmos w=0.5u l=1u ng=1  $ unit
-XMASTERNAND4 MASTER RUN LOGICVDD LOGICVDD sg13_hv_pmos w=0.5u l=1u ng=1  $ unit
-XMASTERKEEPN MASTERKEEP MASTER VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ feedback inverter
-XMASTERKEEPP MASTERKEEP MASTER LOGICVDD LOGICVDD sg13_hv_pmos w=0.5u l=1u ng=1  $ unit
-XMASTERHOLDN MASTERIN LATCHAB MASTERKEEP VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ feedback gate, open while LATCHA is low
-XMASTERHOLDP MASTERIN LATCHA MASTERKEEP LOGICVDD sg13_hv_pmos w=0.5u l=1u ng=1  $ unit
-XSLAVEINN SLAVEIN LATCHB MASTER VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ input gate, open on LATCHB
-XSLAVEINP SLAVEIN LATCHBB MASTER LOGICVDD sg13_hv_pmos w=0.5u l=1u ng=1  $ unit
-XSLAVENOR1 CROSSED SLAVEIN VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ NOR with CHOPB
-XSLAVENOR2 CROSSED CHOPB VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ unit
-XSLAVENOR3 CROSSED SLAVEIN SLAVESTACK LOGICVDD sg13_hv_pmos w=1u l=1u ng=1  $ unit
-XSLAVENOR4 SLAVESTACK CHOPB LOGICVDD LOGICVDD sg13_hv_pmos w=1u l=1u ng=1  $ unit
-XSLAVEKEEPN SLAVEKEEP CROSSED VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ feedback inverter
-XSLAVEKEEPP SLAVEKEEP CROSSED LOGICVDD LOGICVDD sg13_hv_pmos w=0.5u l=1u ng=1  $ unit
-XSLAVEHOLDN SLAVEIN LATCHBB SLAVEKEEP VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ feedback gate, open while LATCHB is low
-XSLAVEHOLDP SLAVEIN LATCHB SLAVEKEEP LOGICVDD sg13_hv_pmos w=0.5u l=1u ng=1  $ unit
-XCROSSEDBN CROSSEDB CROSSED VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ toggle feedback
-XCROSSEDBP CROSSEDB CROSSED LOGICVDD LOGICVDD sg13_hv_pmos w=1u l=1u ng=1  $ unit
+* A master-slave toggle on the rising edge of CLK. Each latch is a clocked inverter into a NAND with
+* RUN, held by a clocked keeper, so no two gates ever drive one node. In reset the NANDs hold MASTER
+* and CROSSEDB high, and every other node follows from them whatever CLK does, so the operating point
+* has one solution and no current flows.
+XMASTERIN1 MASTERIN CROSSED MASTERINN VSS sg13_hv_nmos w=1u l=1u ng=1  $ input, open while CLK is low
+XMASTERIN2 MASTERINN CLOCKB VSS VSS sg13_hv_nmos w=1u l=1u ng=1
+XMASTERIN3 MASTERIN CROSSED MASTERINP VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XMASTERIN4 MASTERINP CLOCK VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XMASTER1 MASTER MASTERIN MASTERSTACK VSS sg13_hv_nmos w=1u l=1u ng=1  $ NAND with RUN
+XMASTER2 MASTERSTACK RUN VSS VSS sg13_hv_nmos w=1u l=1u ng=1
+XMASTER3 MASTER MASTERIN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XMASTER4 MASTER RUN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XMASTERKEEP1 MASTERIN MASTER MASTERKEEPN VSS sg13_hv_nmos w=1u l=1u ng=1  $ keeper, closed while CLK is high
+XMASTERKEEP2 MASTERKEEPN CLOCK VSS VSS sg13_hv_nmos w=1u l=1u ng=1
+XMASTERKEEP3 MASTERIN MASTER MASTERKEEPP VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XMASTERKEEP4 MASTERKEEPP CLOCKB VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XSLAVEIN1 CROSSED MASTER SLAVEINN VSS sg13_hv_nmos w=1u l=1u ng=1  $ input, open while CLK is high
+XSLAVEIN2 SLAVEINN CLOCK VSS VSS sg13_hv_nmos w=1u l=1u ng=1
+XSLAVEIN3 CROSSED MASTER SLAVEINP VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XSLAVEIN4 SLAVEINP CLOCKB VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XSLAVE1 CROSSEDB CROSSED SLAVESTACK VSS sg13_hv_nmos w=1u l=1u ng=1  $ NAND with RUN
+XSLAVE2 SLAVESTACK RUN VSS VSS sg13_hv_nmos w=1u l=1u ng=1
+XSLAVE3 CROSSEDB CROSSED VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XSLAVE4 CROSSEDB RUN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XSLAVEKEEP1 CROSSED CROSSEDB SLAVEKEEPN VSS sg13_hv_nmos w=1u l=1u ng=1  $ keeper, closed while CLK is low
+XSLAVEKEEP2 SLAVEKEEPN CLOCKB VSS VSS sg13_hv_nmos w=1u l=1u ng=1
+XSLAVEKEEP3 CROSSED CROSSEDB SLAVEKEEPP VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XSLAVEKEEP4 SLAVEKEEPP CLOCK VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 
 * NON-OVERLAP
-* PHI1 is requested while CROSSED and its delayed copy are both low, PHI2 while both are high, so
-* each phase falls at once and the other rises a delay later.
-XSLOWN SLOW CROSSED VSS VSS sg13_hv_nmos w=0.5u l=8u ng=1  $ weak pull, slow edge
-XSLOWP SLOW CROSSED LOGICVDD LOGICVDD sg13_hv_pmos w=1u l=8u ng=1  $ weak pull
-XLOAD VSS SLOW VSS VSS sg13_hv_nmos w=8u l=4u ng=1  $ 160 fF gate capacitor sets the gap
-XLATEN LATE SLOW VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ 1 um keeps the crowbar of the slow edge small
-XLATEP LATE SLOW LOGICVDD LOGICVDD sg13_hv_pmos w=1u l=1u ng=1  $ 1 um
-XLATEBN LATEB LATE VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ unit
-XLATEBP LATEB LATE LOGICVDD LOGICVDD sg13_hv_pmos w=1u l=1u ng=1  $ unit
-XGATE1A SET1 CROSSED VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ NOR of CROSSED and LATE
-XGATE1B SET1 LATE VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ unit
-XGATE1C SET1 CROSSED STACK1 LOGICVDD sg13_hv_pmos w=1u l=1u ng=1  $ unit
-XGATE1D STACK1 LATE LOGICVDD LOGICVDD sg13_hv_pmos w=1u l=1u ng=1  $ unit
-XGATE2A SET2 CROSSEDB VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ NOR of CROSSEDB and LATEB
-XGATE2B SET2 LATEB VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1  $ unit
-XGATE2C SET2 CROSSEDB STACK2 LOGICVDD sg13_hv_pmos w=1u l=1u ng=1  $ unit
-XGATE2D STACK2 LATEB LOGICVDD LOGICVDD sg13_hv_pmos w=1u l=1u ng=1  $ unit
+* A phase is requested only while the other phase line itself is low. The long PMOS stacks slow the
+* rising request and set the gap, 12 to 26 ns over the corners.
+XSET1A SET1 CROSSED VSS VSS sg13_hv_nmos w=1u l=1u ng=1  $ NOR of CROSSED and PHI2
+XSET1B SET1 PHI2 VSS VSS sg13_hv_nmos w=1u l=1u ng=1
+XSET1C SET1 CROSSED SET1STACK VDD sg13_hv_pmos w=1u l=6u ng=1  $ sets the gap
+XSET1D SET1STACK PHI2 VDD VDD sg13_hv_pmos w=1u l=6u ng=1
+XSET2A SET2 CROSSEDB VSS VSS sg13_hv_nmos w=1u l=1u ng=1  $ NOR of CROSSEDB and PHI1
+XSET2B SET2 PHI1 VSS VSS sg13_hv_nmos w=1u l=1u ng=1
+XSET2C SET2 CROSSEDB SET2STACK VDD sg13_hv_pmos w=1u l=6u ng=1  $ sets the gap
+XSET2D SET2STACK PHI1 VDD VDD sg13_hv_pmos w=1u l=6u ng=1
 
 * PHASE DRIVERS
-* Each line carries about 0.3 pF of switch gates and wire. CHOPB forces PHI1B low and RUN low
-* forces PHI2B high, so both phases are defined while the logic is unpowered.
-XDRIVE1BN1 PHI1B SET1 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1  $ NOR of SET1 and CHOPB, 0.3 pF in a few ns
-XDRIVE1BN2 PHI1B CHOPB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1  $ as XDRIVE1BN1
-XDRIVE1BP1 PHI1B SET1 DRIVE1STACK VDD sg13_hv_pmos w=8u l=0.4u ng=2  $ stacked, four times the NMOS width
-XDRIVE1BP2 DRIVE1STACK CHOPB VDD VDD sg13_hv_pmos w=8u l=0.4u ng=2  $ as XDRIVE1BP1
-XDRIVE1N PHI1 PHI1B VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1  $ 0.3 pF in a few ns
-XDRIVE1P PHI1 PHI1B VDD VDD sg13_hv_pmos w=4u l=0.4u ng=2  $ twice the NMOS width
-XDRIVE2BN1 PHI2B SET2 DRIVE2STACK VSS sg13_hv_nmos w=4u l=0.45u ng=1  $ NAND of SET2 and RUN, stacked, twice the width
-XDRIVE2BN2 DRIVE2STACK RUN VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1  $ as XDRIVE2BN1
-XDRIVE2BP1 PHI2B SET2 VDD VDD sg13_hv_pmos w=4u l=0.4u ng=2  $ 0.3 pF in a few ns
-XDRIVE2BP2 PHI2B RUN VDD VDD sg13_hv_pmos w=4u l=0.4u ng=2  $ as XDRIVE2BP1
-XDRIVE2N PHI2 PHI2B VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1  $ as XDRIVE1N
-XDRIVE2P PHI2 PHI2B VDD VDD sg13_hv_pmos w=4u l=0.4u ng=2  $ as XDRIVE1P
+* Each line carries about 0.3 pF of switch gates and wire.
+XPHI1BN PHI1B SET1 VSS VSS sg13_hv_nmos w=4u l=1u ng=2
+XPHI1BP PHI1B SET1 VDD VDD sg13_hv_pmos w=6u l=0.5u ng=2
+XPHI1N PHI1 PHI1B VSS VSS sg13_hv_nmos w=4u l=1u ng=2
+XPHI1P PHI1 PHI1B VDD VDD sg13_hv_pmos w=6u l=0.5u ng=2
+XPHI2BN PHI2B SET2 VSS VSS sg13_hv_nmos w=4u l=1u ng=2
+XPHI2BP PHI2B SET2 VDD VDD sg13_hv_pmos w=6u l=0.5u ng=2
+XPHI2N PHI2 PHI2B VSS VSS sg13_hv_nmos w=4u l=1u ng=2
+XPHI2P PHI2 PHI2B VDD VDD sg13_hv_pmos w=6u l=0.5u ng=2
 
 * WIRE LOADS
-XW1 CHOPB VSS cparasitic c=10f
-XW2 RUN VSS cparasitic c=10f
-XW3 CLOCKB VSS cparasitic c=10f
-XW4 CLOCK VSS cparasitic c=10f
-XW5 LAGB VSS cparasitic c=10f
-XW6 LAG VSS cparasitic c=10f
-XW7 LATCHA VSS cparasitic c=10f
-XW8 LATCHB VSS cparasitic c=10f
-XW9 LATCHAB VSS cparasitic c=10f
-XW10 LATCHBB VSS cparasitic c=10f
-XW11 MASTERIN VSS cparasitic c=10f
-XW12 MASTER VSS cparasitic c=10f
-XW13 MASTERKEEP VSS cparasitic c=10f
-XW14 SLAVEIN VSS cparasitic c=10f
-XW15 CROSSED VSS cparasitic c=10f
-XW16 SLAVEKEEP VSS cparasitic c=10f
-XW17 CROSSEDB VSS cparasitic c=10f
-XW18 LATE VSS cparasitic c=10f
-XW19 LATEB VSS cparasitic c=10f
-XW20 SET1 VSS cparasitic c=10f
-XW21 SET2 VSS cparasitic c=10f
+XW1 CLOCKB VSS cparasitic c=30f
+XW2 CLOCK VSS cparasitic c=20f
+XW3 RESET VSS cparasitic c=20f
+XW4 RUN VSS cparasitic c=20f
+XW5 MASTERIN VSS cparasitic c=20f
+XW6 MASTER VSS cparasitic c=20f
+XW7 CROSSED VSS cparasitic c=20f
+XW8 CROSSEDB VSS cparasitic c=20f
+XW9 SET1 VSS cparasitic c=20f
+XW10 SET2 VSS cparasitic c=20f
+XW11 RESETSTACK1 VSS cparasitic c=2f
+XW12 RESETSTACK2 VSS cparasitic c=2f
+XW13 MASTERINN VSS cparasitic c=2f
+XW14 MASTERINP VSS cparasitic c=2f
+XW15 MASTERSTACK VSS cparasitic c=2f
+XW16 SLAVEINN VSS cparasitic c=2f
+XW17 SLAVEINP VSS cparasitic c=2f
+XW18 SLAVESTACK VSS cparasitic c=2f
+XW19 SET1STACK VSS cparasitic c=2f
+XW20 SET2STACK VSS cparasitic c=2f
+XW21 MASTERKEEPN VSS cparasitic c=2f
+XW22 MASTERKEEPP VSS cparasitic c=2f
+XW23 SLAVEKEEPN VSS cparasitic c=2f
+XW24 SLAVEKEEPP VSS cparasitic c=2f
 .ends chop_clock

@@ -1,13 +1,14 @@
-.subckt ripple_loop VDD VSS OUTP OUTN FP FN VBP VCN PHI1 PHI1B PHI2 PHI2B CHOPB
+.subckt ripple_loop VDD VSS OUTP OUTN FP FN VBP VCN PHI1 PHI1B PHI2 PHI2B RESET RUN
 
 * MODE
-* The loop stays biased in continuous mode, so none of its nodes floats. CHOPB then holds the
-* integrator at its balance through XRESET and opens the two switches to the fold nodes.
-XRUNN RUN CHOPB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1  $ unit inverter
-XRUNP RUN CHOPB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1  $ unit
-XRESET INTEGRATOR CHOPB SUMMING VSS sg13_hv_nmos w=1u l=1u ng=1  $ shorts the Miller capacitor
+* The loop stays biased in reset, so none of its nodes floats. RESET then holds the integrator at
+* its balance, opens the two switches to the fold nodes and parks the correcting pair's drains on the
+* return diode, where they would otherwise sit wherever two equal current sources leave them.
+XRESET INTEGRATOR RESET SUMMING VSS sg13_hv_nmos w=1u l=1u ng=1  $ shorts the Miller capacitor
 XCONNECTP FP RUN CORRECTP VSS sg13_hv_nmos w=2u l=0.45u ng=1  $ a few kohm at the fold node, in a 1.25 uA branch
 XCONNECTN FN RUN CORRECTN VSS sg13_hv_nmos w=2u l=0.45u ng=1  $ matched to XCONNECTP
+XPARKP CORRECTP RESET RETURN VSS sg13_hv_nmos w=1u l=1u ng=1  $ near the fold node's level, so release moves little
+XPARKN CORRECTN RESET RETURN VSS sg13_hv_nmos w=1u l=1u ng=1  $ matched to XPARKP
 
 * RIPPLE SENSE
 * The outputs' ripple is a triangle in phase with the chopping. Capacitors into the sources of two
