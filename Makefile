@@ -136,7 +136,7 @@ datasheet: venv
 	    --plots doc/plots --picture doc/pga_core.png --output doc/datasheet.md
 
 # CHOPPED MODE OUTSIDE CI
-CHOPPED_BENCHES := chop_clock_block chop_function chop_thd chop_loop chop_powerup model_chop
+CHOPPED_BENCHES := chop_function chop_supply_dip chop_clock_stop chop_powerup chop_thd chop_loop model_chop
 
 chopped: extracted
 	mkdir -p build/sweeps

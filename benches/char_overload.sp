@@ -1,7 +1,7 @@
 PGA recovery from a tenfold input overload at code 31
 .include ../circuits/pga.spice
 .param code=31 code_after=31 code_time=1 acp=0.5 acn=-0.5 amp=0 freq=1k
-.param ramp=0 adc_track=1 adc_clocked=0 chop=0 chop_delay=0 clk_run=0 clk_freq=200k clk_duty=0.5
+.param ramp=0 ramp_time=100u dip_start=1 dip_level=0 adc_track=1 adc_clocked=0 chop=0 chop_delay=0 clk_run=0 clk_freq=200k clk_duty=0.5 clk_stop=1 clk_stop_length=1m clk_stop_level=0
 .include environment.inc
 
 Xdut VDD 0 INP INN OUTP OUTN VOCM IREF G4 G3 G2 G1 G0 CHOP CLK pga

@@ -1,7 +1,7 @@
 PGA start-up in chopped mode, with VDD and IREF ramping from 0 in 100 us and CLK running
 .include ../circuits/pga.spice
 .param code=31 code_after=31 code_time=1 acp=0 acn=0 amp=0 freq=1k
-.param ramp=1 adc_track=1 adc_clocked=0 chop=1 chop_delay=0 clk_run=1 clk_freq=200k clk_duty=0.5
+.param ramp=1 ramp_time=100u dip_start=1 dip_level=0 adc_track=1 adc_clocked=0 chop=1 chop_delay=0 clk_run=1 clk_freq=200k clk_duty=0.5 clk_stop=1 clk_stop_length=1m clk_stop_level=0
 .include environment.inc
 
 Xdut VDD 0 INP INN OUTP OUTN VOCM IREF G4 G3 G2 G1 G0 CHOP CLK pga
@@ -9,10 +9,6 @@ Xdut VDD 0 INP INN OUTP OUTN VOCM IREF G4 G3 G2 G1 G0 CHOP CLK pga
 .control
 optran 1 1 1 0 10u 0
 
-* The truncation tolerance is relaxed, because every phase edge otherwise costs about 250 time
-* steps, and the charge tolerance tightened, because a step across a clock edge can otherwise
-* leave the clock's latches in the wrong state.
-option trtol=50 chgtol=1e-16
 save v(outp) v(outn) v(vocm) v(chop)
 tran 0.1u 0.5m 0 0.2u
 let output = v(outp) - v(outn)

@@ -49,23 +49,37 @@ def rise_time(time, control):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Settling of the chopped outputs, period by period")
-    parser.add_argument("--wave", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "chop_settle.txt"))
+    parser.add_argument("--wave", action="append", help="a record in the run's folder, or a path; with several, the slowest one's figure")
     parser.add_argument("--period", type=float, default=10e-6)
     parser.add_argument("--stop", type=float, required=True)
     parser.add_argument("--from-start", action="store_true", help="count from the start of the record, not from CHOP")
+    parser.add_argument("--start", type=float, action="append", help="count from this time in each record, the end of a disturbance")
     options = parser.parse_args(arguments)
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    waves = [os.path.join(folder, wave) for wave in options.wave or ["chop_settle.txt"]]
+    starts = options.start or [None] * len(waves)
+    if len(starts) != len(waves):
+        print(f"error: {len(waves)} records but {len(starts)} start times", file=sys.stderr)
+        return 1
+    times = []
     try:
-        time, (output, common, control) = read_columns(options.wave, 3)
-        check_end(time, options.stop, options.wave)
-        start = time[0] if options.from_start else rise_time(time, control)
-        settled = settle_time(time, output, common, start, options.period)
+        for wave, given in zip(waves, starts):
+            time, (output, common, control) = read_columns(wave, 3)
+            check_end(time, options.stop, wave)
+            if given is not None:
+                start = given
+            elif options.from_start:
+                start = time[0]
+            else:
+                start = rise_time(time, control)
+            times.append(settle_time(time, output, common, start, options.period))
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    if settled is None:
-        print("outputs still moving at the end of the record; no figure", file=sys.stderr)
+    if None in times:
+        print("outputs still moving at the end of a record; no figure", file=sys.stderr)
         return 0
-    print(f"settle_us = {settled * 1e6:.3f}")
+    print(f"settle_us = {max(times) * 1e6:.3f}")
     return 0
 
 

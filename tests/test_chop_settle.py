@@ -17,6 +17,7 @@ def chopped_record(tmp_path, settle_at, ripple=2e-3, common_error=0.0, stop=0.35
     control = np.where(time < rise, 0.0, 3.3)
     common = np.full_like(time, common_error)
     table = np.column_stack([time, mean + triangle, time, common, time, control])
+    tmp_path.mkdir(parents=True, exist_ok=True)
     path = tmp_path / "chop_settle.txt"
     np.savetxt(path, table)
     return path
@@ -41,6 +42,35 @@ def test_from_start_counts_from_the_record(tmp_path, capsys):
     assert chop_settle.main(["--wave", str(wave), "--stop", "0.35e-3", "--from-start"]) == 0
     # Periods then run from 0, so the one from 80 to 90 us holds the step and ends outside.
     assert float(capsys.readouterr().out.split("=")[1]) == pytest.approx(90.0, abs=0.5)
+
+
+def test_start_counts_from_the_given_time(tmp_path, capsys):
+    wave = chopped_record(tmp_path, settle_at=125e-6)
+    assert chop_settle.main(["--wave", str(wave), "--stop", "0.35e-3", "--start", "105e-6"]) == 0
+    assert float(capsys.readouterr().out.split("=")[1]) == pytest.approx(20.0, abs=0.5)
+
+
+def test_several_records_give_the_slowest(tmp_path, capsys):
+    fast = chopped_record(tmp_path / "fast", settle_at=45e-6)
+    slow = chopped_record(tmp_path / "slow", settle_at=165e-6)
+    for order in ((fast, slow), (slow, fast)):
+        arguments = ["--stop", "0.35e-3", "--start", "5e-6", "--start", "5e-6"]
+        for wave in order:
+            arguments += ["--wave", str(wave)]
+        assert chop_settle.main(arguments) == 0
+        assert float(capsys.readouterr().out.split("=")[1]) == pytest.approx(160.0, abs=0.5)
+
+
+def test_several_records_with_one_unsettled_give_no_figure(tmp_path, capsys):
+    settled = chopped_record(tmp_path / "settled", settle_at=45e-6)
+    moving = chopped_record(tmp_path / "moving", settle_at=335e-6)
+    assert chop_settle.main(["--stop", "0.35e-3", "--wave", str(settled), "--wave", str(moving)]) == 0
+    assert "settle_us" not in capsys.readouterr().out
+
+
+def test_start_times_must_match_the_records(tmp_path):
+    wave = chopped_record(tmp_path, settle_at=45e-6)
+    assert chop_settle.main(["--stop", "0.35e-3", "--wave", str(wave), "--start", "5e-6", "--start", "6e-6"]) == 1
 
 
 def test_common_mode_outside_the_band_gives_no_figure(tmp_path, capsys):

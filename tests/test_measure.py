@@ -79,6 +79,23 @@ def test_settle_prints_the_figure(tmp_path, capsys):
     assert capsys.readouterr().out.strip() == "settle_us = 300.000"
 
 
+def test_settle_after_a_disturbance_counts_from_its_end():
+    time, positive, negative, reference = ramp_record(700e-6, 0)
+    # A disturbance that ends at 500 us leaves the common mode out until 700 us.
+    assert settle.settle_time(time, positive, negative, reference, after=500e-6) == pytest.approx(200e-6, abs=1.1e-6)
+
+
+@pytest.mark.parametrize("common_end, expected", [(300e-6, 0.0), (900e-6, 400e-6)])
+def test_settle_after_ignores_only_what_comes_before(common_end, expected):
+    time, positive, negative, reference = ramp_record(common_end, 0)
+    assert settle.settle_time(time, positive, negative, reference, after=500e-6) == pytest.approx(expected, abs=1.1e-6)
+
+
+def test_settle_after_outside_the_record_fails(tmp_path):
+    wave = write_wave(tmp_path / "powerup_wave.txt", *ramp_record(300e-6, 250e-6))
+    assert settle.main(["--wave", str(wave), "--after", "2e-3"]) == 1
+
+
 def test_settle_run_that_stops_early_fails(tmp_path):
     wave = write_wave(tmp_path / "powerup_wave.txt", *ramp_record(300e-6, 250e-6, stop=1e-3))
     assert settle.main(["--wave", str(wave)]) == 1
