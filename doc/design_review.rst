@@ -191,3 +191,56 @@ block rows (``fb_...``, ``rt_...``, ``bias_...``) are the project's own rows in 
      - low
      - 0.13 mm2 or less.
      - Not built yet: the macro is drawn in the next step.
+   * - K1
+     - Review of the chopped mode as built. The chopped amplifier stopped with "timestep too
+       small" at every corner with its own clock, always within a few nanoseconds of a CLK edge.
+     - high
+     - Design-aid runs traced the stop to the impact ionisation of the kit's transistor model
+       (runs with it off went through). The clock's NMOS are 1 um long or more, its first
+       inverter is slow and every logic node carries 20 fF of estimated wire load, so no edge
+       crosses the supply within one time step.
+     - ``chop_gain_top``, ``chop_gain_shift`` and ``chop_idd`` at tt in CI, with the
+       ``chop_bottom_phases`` fault; ``make chopped`` at the other corners (see
+       ``signoff/pending``).
+   * - K2
+     - Review of the chopped mode as built. With CHOP low, a supply dip to 1.8 V and a 10 ms
+       supply ramp stopped with "timestep too small", and both ran clean without the clock or
+       the ripple loop.
+     - high
+     - The clock stays powered and in reset, with every storage node forced, and the ripple
+       loop parks its correcting drains on their return diode. The 10 ms ramp runs with a
+       maximum step of 2 us and the 100 us power-up with 0.5 us, because the phase drivers
+       wake at about 0.6 V of supply and a longer step across that stops the run at ff_cold.
+     - ``supply_ramp_settle`` and ``supply_dip_settle`` at every corner in CI; the chopped dip
+       (``chop_dip_settle``) in ``make chopped``.
+   * - K3
+     - Review of the chopped mode as built. The clock's logic was powered only while CHOP was
+       high, so its latches woke in an arbitrary state, paired the phases the wrong way round at
+       ss_cold and stopped the run at ff_cold.
+     - high
+     - The logic stays powered. CHOP and a missing-edge detector make the reset, and in reset
+       two NANDs force the divider's master and slave, so the operating point has one solution
+       and chopping starts with PHI1 every time CHOP rises, CLK returns or the supply ramps with
+       CHOP high.
+     - ``chop_clock_block`` at every corner with CLK at 45/55: rows ``chop_nonoverlap_min``,
+       ``chop_nonoverlap_max``, ``chop_restart_gap_min``, ``chop_restart_gap_max`` and
+       ``chop_ramp_order``.
+   * - K4
+     - Review of the chopped mode as built. A chopped transient cost 70 to 80 CPU-s a tenth of
+       a millisecond, and the unpowered 86-device clock doubled the cost of every continuous
+       transient.
+     - medium
+     - A clock of 58 devices. The cost targets are still missed (``signoff/pending``), because
+       the cost of a time step follows the number of transistors, about 200 against 75 in the
+       first amplifier.
+     - CPU and step counts in the README and ``doc/design_notes.md``.
+   * - K5
+     - Review of the chopped mode as built. With CHOP high and CLK stopped, the ripple loop
+       integrated the mismatch of its sense branches until its correcting pair was fully
+       steered, 5.4 to 6.8 mV at the input.
+     - medium
+     - A missing-edge detector returns the clock and the ripple loop to reset 17 to 30 us after
+       the last CLK edge, about four CLK periods.
+     - ``chop_missing_edge_min`` and ``chop_missing_edge_max`` at every corner;
+       ``chop_held_offset`` over five mismatch samples at every corner (the fifth draws 0.53 mV
+       of offset at tt); ``chop_stop_offset`` and ``chop_stop_restart`` in ``make chopped``.

@@ -45,7 +45,7 @@ the fold nodes, and the clock generator is held in reset whatever CLK does.
 
 With CHOP high the amplifier chops at half the CLK frequency. chop_clock divides CLK by two, so
 both phases last one CLK period whatever CLK's duty, and makes two non-overlapping phases with
-12 to 36 ns between them. CH_in swaps the bridge pins ahead of gm_in, CH_fb swaps FBP and FBN
+14 to 33 ns between them. CH_in swaps the bridge pins ahead of gm_in, CH_fb swaps FBP and FBN
 ahead of gm_fb's gates (cmfb still senses the outputs directly), and inside rt_stage the bottom
 chopper sits between the fold nodes and the NMOS cascodes and the top chopper between the loads
 and the PMOS cascodes. The offset and flicker noise of gm_in, gm_fb, the fold sinks and the loads
@@ -53,6 +53,14 @@ then appear at the chopping frequency, as a triangle ripple on the outputs. The 
 senses the slope of the outputs through two 1 pF capacitors, demodulates it in phase, integrates
 it on a Miller capacitor and feeds a correcting current into the fold nodes ahead of the bottom
 chopper. All four choppers are one cell, `chopper`, sized by parameters.
+
+The clock is held in reset, with PHI1 on (the straight phase) and the ripple loop's integrator
+shorted, while CHOP is low or while CLK has not shown both of its levels in the last 17 to 30 us
+(about four CLK periods). Every storage node of the divider is forced in reset, so the operating
+point has one solution, and chopping starts with PHI1 falling first when CHOP rises, when CLK
+returns after a stop and after a supply ramp with CHOP high. A CLK that stops in either level
+therefore returns the amplifier to its continuous operation within about four CLK periods, and
+the ripple loop cannot integrate its own mismatch while no edges arrive.
 
 | Cell | File | Drawn |
 |---|---|---|

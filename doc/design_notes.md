@@ -260,3 +260,61 @@ clean-clone CI run of that change the powerup bench at ss_cold, a continuous-mod
 low, stopped with "timestep too small" at node iref 22 us into the supply ramp, so the powerup
 row and the cmfb_reversed fault failed. The change was taken back, and the clock as built is the
 one that the clean-clone CI run of b7ca5ca signed off.
+
+## The chopped amplifier stopped at its clock edges
+
+The chopped amplifier with its transistor clock stopped with "timestep too small" at every corner,
+always within a few nanoseconds of a CLK edge, of CHOP rising or of the phase drivers waking up in
+a slow supply ramp. The node that ngspice names (iref) is only the first in its list that had not
+converged. Design-aid runs with the kit's model parameters copied and one switch changed (never part
+of the product) found the cause: with impact ionisation turned off in the PSP model
+(swimpact = 0), the same runs went through every edge at every corner, while turning off gate
+current, GIDL or the full junction model changed nothing. No single device carried the fault. Any
+half of the core's devices with impact ionisation on was enough to stop a run, and no eighth was.
+More Newton iterations a time point (itl4 up to 100), a capacitor on every node (cshunt), other
+integration methods and tolerances did not help, while time steps of 5 ns or less through the edge
+did. Once the Newton iteration overshoots at an edge the run never recovers, however small the
+step becomes.
+
+The fix is in the clock and in the benches' board. Every NMOS of the clock is 1 um long or more
+(the first clock at 0.45 um stopped at ff_cold on its own bench), the first inverter after CLK is
+long and slow, so its output takes several nanoseconds to cross the supply, and every logic node
+carries 20 fF of estimated wire load. The board puts a time point every 2 ns into the first 60 ns
+after each CLK edge and after CHOP rises, through a source with no load. With both, chop_function
+ran to the end in ten of ten runs (the five corners, each at two CLK phases), where the first clock
+and the new clock without them stopped in every run. The 10 ms supply ramp in continuous mode
+stopped the same way at ff_cold, 1.59 ms in, as the phase drivers woke at 0.57 V of supply, and
+runs with a maximum step of 2 us.
+
+## The first clock powered its logic only in chopped mode
+
+The first chop_clock powered its divider and non-overlap logic from a header that CHOP turned on.
+Its latches then woke in an arbitrary state: the clock's own bench paired the phases the wrong way
+round at tt and ss_cold and stopped at ff_cold as CHOP rose. The clock now stays powered. A
+missing-edge detector and CHOP together make its reset, and in reset two NANDs force the master and
+the slave of the divider, so every other node follows whatever CLK does and the operating point has
+one solution. The divider, the non-overlap and the drivers are 40 devices, against 86 in the
+first clock, and the clock is 58 with the detector, the reset and the input inverters. Each latch
+is held by a clocked keeper: with weak keepers that were always on, the master's keeper fought its
+input in reset and drew 20 uA in continuous mode (171 uA of supply current against 151 uA). The
+whole amplifier's nominal operating point now converges at every corner without the 1 Tohm from
+every node to ground that the unpowered logic needed, but some mismatch samples of the offset and
+CMRR benches at tt, and rt_block at ss_cold, fail without it, so the option stays.
+
+## A stopped clock ran the ripple loop away
+
+With CHOP high and CLK stopped, the ripple loop's integrator kept integrating the mismatch of its
+sense branches, with nothing to return it. The clock now holds a detector of two timer nodes, each
+pulled up during one level of CLK and drained by a 60 nA sink. About four CLK periods without an
+edge (17 to 30 us over the corners) let one of them fall, the clock returns to reset and the
+straight phase, and the ripple loop shorts its integrator and parks its correcting currents on their
+return diode. When CLK returns, chopping restarts with PHI1 falling first. Both timer nodes start at
+VSS, so after a supply ramp with CHOP high the clock also stays in reset until CLK has shown both
+levels.
+
+## The disabled ripple loop left two nodes to its current sources
+
+In reset the ripple loop's correcting pair fed its two drains with nothing but the return sinks,
+so each drain sat wherever two equal current sources left it, near a rail. The drains are now
+parked on the return diode in reset, close to the fold nodes' level, so releasing the loop moves
+them little.
