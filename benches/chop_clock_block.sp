@@ -93,13 +93,17 @@ print nonoverlap_min_ns nonoverlap_max_ns balance_pct idd_ua static_v
 print missing_high_us missing_low_us missing_min_us missing_max_us restart_gap_min_ns restart_gap_max_ns
 
 * SUPPLY RAMP WITH CHOP HIGH
-* CHOP follows the supply up from zero. The first phase edge must again be PHI1 falling, one gap
-* before PHI2 rises; the gap is longer while the supply is still low.
+* CHOP follows the supply up from zero, and every level is taken against half the supply of the
+* moment. Once PHI1 has woken high, it must fall first and PHI2 rise one gap later, which is longer
+* while the supply is still near 1 V.
 alterparam ramp=1
 reset
+save phi1 phi2 vdd
 tran 1n 50u 0 50n
-meas tran ramp_fall when v(phi1)=tran1.half fall=1
-meas tran ramp_rise when v(phi2)=tran1.half rise=1
+let supply_half = v(vdd)/2
+meas tran ramp_wake when v(phi1)=supply_half rise=1
+meas tran ramp_fall when v(phi1)=supply_half fall=1 td=ramp_wake
+meas tran ramp_rise when v(phi2)=supply_half rise=1 td=ramp_wake
 let ramp_gap_ns = 1e9*(ramp_rise - ramp_fall)
 print ramp_gap_ns
 .endc

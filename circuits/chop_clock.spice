@@ -1,13 +1,17 @@
 .subckt chop_clock VDD VSS CLK CHOP VBN PHI1 PHI1B PHI2 PHI2B RESET RUN
-* Every NMOS is 1 um long or more. At 0.45 um the kit's impact-ionisation current in a gate that
-* switches the whole supply stopped ngspice's Newton steps at ff_cold ("timestep too small").
+* Every NMOS is 1 um long or more, and every NMOS path that switches the whole supply is two devices
+* in series, so none conducts with more than about half the supply across it. The kit's
+* impact-ionisation current grows steeply with drain voltage, and with the whole supply across one
+* device it stopped ngspice's Newton steps at clock edges ("timestep too small").
 
 * CLOCK INPUT
 * Two inverters square CLK's 20 ns edges, so the latches' two clocks change within a gate delay.
 * The first is long and slow, so its output takes several nanoseconds to cross the supply.
-XCLOCKBN CLOCKB CLK VSS VSS sg13_hv_nmos w=1u l=4u ng=1
+XCLOCKBN1 CLOCKB CLK CLOCKBN VSS sg13_hv_nmos w=2u l=4u ng=2
+XCLOCKBN2 CLOCKBN CLK VSS VSS sg13_hv_nmos w=2u l=4u ng=2
 XCLOCKBP CLOCKB CLK VDD VDD sg13_hv_pmos w=1u l=2u ng=1
-XCLOCKN CLOCK CLOCKB VSS VSS sg13_hv_nmos w=1u l=1u ng=1
+XCLOCKN1 CLOCK CLOCKB CLOCKN VSS sg13_hv_nmos w=2u l=1u ng=2
+XCLOCKN2 CLOCKN CLOCKB VSS VSS sg13_hv_nmos w=2u l=1u ng=2
 XCLOCKP CLOCK CLOCKB VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 
 * MISSING-EDGE DETECTOR
@@ -29,7 +33,8 @@ XRESETN3 RESETSTACK2 HIGHSEEN VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 XRESETP1 RESET CHOP VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 XRESETP2 RESET LOWSEEN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 XRESETP3 RESET HIGHSEEN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
-XRUNN RUN RESET VSS VSS sg13_hv_nmos w=1u l=1u ng=1
+XRUNN1 RUN RESET RUNN VSS sg13_hv_nmos w=2u l=1u ng=2
+XRUNN2 RUNN RESET VSS VSS sg13_hv_nmos w=2u l=1u ng=2
 XRUNP RUN RESET VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 
 * DIVIDER
@@ -64,25 +69,33 @@ XSLAVEKEEP4 SLAVEKEEPP CLOCK VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 
 * NON-OVERLAP
 * A phase is requested only while the other phase line itself is low. The long PMOS stacks slow the
-* rising request and set the gap, 12 to 26 ns over the corners.
-XSET1A SET1 CROSSED VSS VSS sg13_hv_nmos w=1u l=1u ng=1  $ NOR of CROSSED and PHI2
-XSET1B SET1 PHI2 VSS VSS sg13_hv_nmos w=1u l=1u ng=1
-XSET1C SET1 CROSSED SET1STACK VDD sg13_hv_pmos w=1u l=6u ng=1  $ sets the gap
-XSET1D SET1STACK PHI2 VDD VDD sg13_hv_pmos w=1u l=6u ng=1
-XSET2A SET2 CROSSEDB VSS VSS sg13_hv_nmos w=1u l=1u ng=1  $ NOR of CROSSEDB and PHI1
-XSET2B SET2 PHI1 VSS VSS sg13_hv_nmos w=1u l=1u ng=1
-XSET2C SET2 CROSSEDB SET2STACK VDD sg13_hv_pmos w=1u l=6u ng=1  $ sets the gap
-XSET2D SET2STACK PHI1 VDD VDD sg13_hv_pmos w=1u l=6u ng=1
+* rising request and set the gap, 15 to 35 ns over the corners.
+XSET1A1 SET1 CROSSED SET1A VSS sg13_hv_nmos w=2u l=1u ng=2  $ NOR of CROSSED and PHI2
+XSET1A2 SET1A CROSSED VSS VSS sg13_hv_nmos w=2u l=1u ng=2
+XSET1B1 SET1 PHI2 SET1B VSS sg13_hv_nmos w=2u l=1u ng=2
+XSET1B2 SET1B PHI2 VSS VSS sg13_hv_nmos w=2u l=1u ng=2
+XSET1C SET1 CROSSED SET1STACK VDD sg13_hv_pmos w=1u l=4u ng=1  $ sets the gap
+XSET1D SET1STACK PHI2 VDD VDD sg13_hv_pmos w=1u l=4u ng=1
+XSET2A1 SET2 CROSSEDB SET2A VSS sg13_hv_nmos w=2u l=1u ng=2  $ NOR of CROSSEDB and PHI1
+XSET2A2 SET2A CROSSEDB VSS VSS sg13_hv_nmos w=2u l=1u ng=2
+XSET2B1 SET2 PHI1 SET2B VSS sg13_hv_nmos w=2u l=1u ng=2
+XSET2B2 SET2B PHI1 VSS VSS sg13_hv_nmos w=2u l=1u ng=2
+XSET2C SET2 CROSSEDB SET2STACK VDD sg13_hv_pmos w=1u l=4u ng=1  $ sets the gap
+XSET2D SET2STACK PHI1 VDD VDD sg13_hv_pmos w=1u l=4u ng=1
 
 * PHASE DRIVERS
 * Each line carries about 0.3 pF of switch gates and wire.
-XPHI1BN PHI1B SET1 VSS VSS sg13_hv_nmos w=4u l=1u ng=2
+XPHI1BN1 PHI1B SET1 PHI1BN VSS sg13_hv_nmos w=8u l=1u ng=4
+XPHI1BN2 PHI1BN SET1 VSS VSS sg13_hv_nmos w=8u l=1u ng=4
 XPHI1BP PHI1B SET1 VDD VDD sg13_hv_pmos w=6u l=0.5u ng=2
-XPHI1N PHI1 PHI1B VSS VSS sg13_hv_nmos w=4u l=1u ng=2
+XPHI1N1 PHI1 PHI1B PHI1N VSS sg13_hv_nmos w=8u l=1u ng=4
+XPHI1N2 PHI1N PHI1B VSS VSS sg13_hv_nmos w=8u l=1u ng=4
 XPHI1P PHI1 PHI1B VDD VDD sg13_hv_pmos w=6u l=0.5u ng=2
-XPHI2BN PHI2B SET2 VSS VSS sg13_hv_nmos w=4u l=1u ng=2
+XPHI2BN1 PHI2B SET2 PHI2BN VSS sg13_hv_nmos w=8u l=1u ng=4
+XPHI2BN2 PHI2BN SET2 VSS VSS sg13_hv_nmos w=8u l=1u ng=4
 XPHI2BP PHI2B SET2 VDD VDD sg13_hv_pmos w=6u l=0.5u ng=2
-XPHI2N PHI2 PHI2B VSS VSS sg13_hv_nmos w=4u l=1u ng=2
+XPHI2N1 PHI2 PHI2B PHI2N VSS sg13_hv_nmos w=8u l=1u ng=4
+XPHI2N2 PHI2N PHI2B VSS VSS sg13_hv_nmos w=8u l=1u ng=4
 XPHI2P PHI2 PHI2B VDD VDD sg13_hv_pmos w=6u l=0.5u ng=2
 
 * WIRE LOADS
@@ -110,4 +123,15 @@ XW21 MASTERKEEPN VSS cparasitic c=2f
 XW22 MASTERKEEPP VSS cparasitic c=2f
 XW23 SLAVEKEEPN VSS cparasitic c=2f
 XW24 SLAVEKEEPP VSS cparasitic c=2f
+XW25 CLOCKBN VSS cparasitic c=2f
+XW26 CLOCKN VSS cparasitic c=2f
+XW27 RUNN VSS cparasitic c=2f
+XW28 SET1A VSS cparasitic c=2f
+XW29 SET1B VSS cparasitic c=2f
+XW30 SET2A VSS cparasitic c=2f
+XW31 SET2B VSS cparasitic c=2f
+XW32 PHI1BN VSS cparasitic c=2f
+XW33 PHI1N VSS cparasitic c=2f
+XW34 PHI2BN VSS cparasitic c=2f
+XW35 PHI2N VSS cparasitic c=2f
 .ends chop_clock

@@ -196,9 +196,9 @@ block rows (``fb_...``, ``rt_...``, ``bias_...``) are the project's own rows in 
        small" at every corner with its own clock, always within a few nanoseconds of a CLK edge.
      - high
      - Design-aid runs traced the stop to the impact ionisation of the kit's transistor model
-       (runs with it off went through). The clock's NMOS are 1 um long or more, its first
-       inverter is slow and every logic node carries 20 fF of estimated wire load, so no edge
-       crosses the supply within one time step.
+       (runs with it off went through). Every NMOS path of the clock that switches the supply is
+       two devices in series, its NMOS are 1 um long or more, its first inverter is slow and every
+       logic node carries 20 fF of estimated wire load.
      - ``chop_gain_top``, ``chop_gain_shift`` and ``chop_idd`` at tt in CI, with the
        ``chop_bottom_phases`` fault; ``make chopped`` at the other corners (see
        ``signoff/pending``).
@@ -230,7 +230,7 @@ block rows (``fb_...``, ``rt_...``, ``bias_...``) are the project's own rows in 
        a millisecond, and the unpowered 86-device clock doubled the cost of every continuous
        transient.
      - medium
-     - A clock of 58 devices. The cost targets are still missed (``signoff/pending``), because
+     - A clock of 69 devices. The cost targets are still missed (``signoff/pending``), because
        the cost of a time step follows the number of transistors, about 200 against 75 in the
        first amplifier.
      - CPU and step counts in the README and ``doc/design_notes.md``.

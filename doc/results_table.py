@@ -6,9 +6,10 @@ from collections import defaultdict
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
 
-def table(rows):
+def table(rows, highest=()):
     """Markdown table of sign-off runs' values.csv: a row each, a column each corner. Mismatch
-    rows show their statistic, or the worst sample, at the corner they ran at. A row's netlist
+    rows show their statistic, or the worst sample, at the corner they ran at: the least, or the
+    greatest for the rows named in highest, whose limit is a maximum. A row's netlist
     column may be replaced by the label of the configuration it came from. Rows of the model's own
     figures say so, whatever their configuration."""
     values, units, netlists, order = defaultdict(dict), {}, {}, []
@@ -22,7 +23,8 @@ def table(rows):
             netlists[name] = "model"
         if "sample" in where and "sigma" not in where:
             worst = values[name].get(corner)
-            values[name][corner] = value if worst is None else min(worst, value)
+            pick = max if name in highest else min
+            values[name][corner] = value if worst is None else pick(worst, value)
             values[name]["note"] = "worst of the samples"
         else:
             values[name][corner] = value
@@ -40,13 +42,15 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="Results table for the README from a sign-off run")
     parser.add_argument("values", nargs="+",
                         help="build/signoff/NAME/spec/values.csv of a signoff run, or LABEL=PATH to name its netlist")
+    parser.add_argument("--highest", action="append", default=[],
+                        help="a sampled row whose limit is a maximum, so its worst sample is the greatest")
     options = parser.parse_args(arguments)
     rows = []
     for argument in options.values:
         label, _, path = argument.rpartition("=")
         with open(path, newline="") as file:
             rows += [dict(row, label=label) for row in csv.DictReader(file)]
-    print(table(rows))
+    print(table(rows, highest=set(options.highest)))
     return 0
 
 

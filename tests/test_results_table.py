@@ -29,6 +29,13 @@ def test_samples_show_the_least_in_either_order(order):
     assert cells(results_table.table(rows), "cmrr")[-1] == "schematic, worst of the samples"
 
 
+@pytest.mark.parametrize("order", [[0.53, 1.9, 0.2], [0.2, 1.9, 0.53]])
+def test_samples_of_a_maximum_show_the_greatest_in_either_order(order):
+    rows = [row("chop_held_offset", f"tt sample {index}", value, unit="mV") for index, value in enumerate(order, 1)]
+    assert cells(results_table.table(rows, highest={"chop_held_offset"}), "chop_held_offset")[2] == "1.9"
+    assert cells(results_table.table(rows), "chop_held_offset")[2] == "0.2"
+
+
 def test_a_sigma_row_keeps_its_statistic():
     text = results_table.table([row("offset_sigma", "tt, sigma of 30 samples", 0.469, unit="mV")])
     assert cells(text, "offset_sigma")[2] == "0.469"

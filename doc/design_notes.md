@@ -276,15 +276,36 @@ integration methods and tolerances did not help, while time steps of 5 ns or les
 did. Once the Newton iteration overshoots at an edge the run never recovers, however small the
 step becomes.
 
-The fix is in the clock and in the benches' board. Every NMOS of the clock is 1 um long or more
-(the first clock at 0.45 um stopped at ff_cold on its own bench), the first inverter after CLK is
-long and slow, so its output takes several nanoseconds to cross the supply, and every logic node
-carries 20 fF of estimated wire load. The board puts a time point every 2 ns into the first 60 ns
-after each CLK edge and after CHOP rises, through a source with no load. With both, chop_function
-ran to the end in ten of ten runs (the five corners, each at two CLK phases), where the first clock
-and the new clock without them stopped in every run. The 10 ms supply ramp in continuous mode
-stopped the same way at ff_cold, 1.59 ms in, as the phase drivers woke at 0.57 V of supply, and
-runs with a maximum step of 2 us.
+The fix follows the cause. Impact ionisation grows steeply with the voltage across a conducting
+device: for the kit's NMOS about 4% of the drain current with 3.6 V across it, and a thousand times
+less with half of that. Every NMOS path of the clock that switches the whole supply is now two
+devices in series, so none conducts with more than about half the supply across it, and every NMOS
+of the clock is 1 um long or more (the first clock at 0.45 um stopped at ff_cold on its own bench).
+The first inverter after CLK is long and slow, so its output takes several nanoseconds to cross the
+supply, and every logic node carries 20 fF of estimated wire load. The clock's own bench, with the
+1 Tohm from every node that the sign-off configuration sets, ran to the end in 39 of 40 runs (five
+corners, eight CLK phases each); the clock with single pull-downs ran in 4 of 8 at ff_cold. The one
+miss was at tt, in the supply ramp, as the logic woke at 0.75 V. A run with the same netlist, options
+and ngspice repeats exactly, so CI repeats the runs recorded here.
+
+In the whole amplifier the board also puts two bursts of time points 2 ns apart into every 0.999 CLK
+periods. They drift through the CLK period and restart the integration at first order. Over
+chop_function's 0.35 ms of chopping at the five corners and two CLK phases:
+
+| Clock and board | Runs to the end |
+|---|---|
+| first clock (cc14acd), tt only | 0 of 1 |
+| new clock with a fast first inverter and 5 to 10 fF wire loads | 0 of 5 |
+| the same with drifting bursts | 2 of 5 |
+| gentle clock, weak keepers, drifting bursts | 10 of 10 |
+| gentle clock, clocked keepers, no bursts | 5 of 10 |
+| gentle clock, clocked keepers, drifting bursts | 8 of 10, both misses at ff_cold |
+| series pull-downs (as committed), drifting bursts | 10 of 10 |
+
+Bursts held exactly on the CLK edges stopped the one run tried, at tt. The 10 ms supply ramp in
+continuous mode stopped the same way at ff_cold, 1.59 ms in, as the phase drivers woke at 0.57 V of
+supply, and now runs with a maximum step of 2 us; the 100 us power-up stopped at ff_cold 18 us in and
+now runs with 0.5 us. Both runs predate the series pull-downs.
 
 ## The first clock powered its logic only in chopped mode
 
@@ -293,13 +314,14 @@ Its latches then woke in an arbitrary state: the clock's own bench paired the ph
 round at tt and ss_cold and stopped at ff_cold as CHOP rose. The clock now stays powered. A
 missing-edge detector and CHOP together make its reset, and in reset two NANDs force the master and
 the slave of the divider, so every other node follows whatever CLK does and the operating point has
-one solution. The divider, the non-overlap and the drivers are 40 devices, against 86 in the
-first clock, and the clock is 58 with the detector, the reset and the input inverters. Each latch
-is held by a clocked keeper: with weak keepers that were always on, the master's keeper fought its
-input in reset and drew 20 uA in continuous mode (171 uA of supply current against 151 uA). The
-whole amplifier's nominal operating point now converges at every corner without the 1 Tohm from
-every node to ground that the unpowered logic needed, but some mismatch samples of the offset and
-CMRR benches at tt, and rt_block at ss_cold, fail without it, so the option stays.
+one solution. The divider, the non-overlap and the drivers are 40 devices with single pull-downs,
+against 86 in the first clock; with the detector, the reset, the input inverters and the series
+pull-downs the clock is 69. Each latch is held by a clocked keeper: with weak keepers that were
+always on, the master's keeper fought its input in reset and drew 20 uA in continuous mode (171 uA
+of supply current against 151 uA). The whole amplifier's nominal operating point now converges at
+every corner without the 1 Tohm from every node to ground that the unpowered logic needed, but some
+mismatch samples of the offset and CMRR benches at tt, and rt_block at ss_cold, fail without it, so
+the option stays.
 
 ## A stopped clock ran the ripple loop away
 
@@ -318,3 +340,46 @@ In reset the ripple loop's correcting pair fed its two drains with nothing but t
 so each drain sat wherever two equal current sources left it, near a rail. The drains are now
 parked on the return diode in reset, close to the fold nodes' level, so releasing the loop moves
 them little.
+
+## What a transient costs
+
+Design-aid runs on one machine (8 cores, often shared with other runs, so the CPU figures carry
+some 20% of spread) measured where the time of a transient goes. The cost of a time step follows
+the number of transistors in the netlist, whether they switch or not: ngspice evaluates every PSP
+device at every Newton iteration, about 13 us each. The first amplifier had about 75 devices; with
+the choppers, the ripple loop and the clock it has about 200.
+
+| thd bench at tt, 12 ms, ADC clocked (16.4k to 16.8k time steps) | CPU-s |
+|---|---|
+| commit 08763b2, before the chopped mode | 51 |
+| commit cc14acd, the first chopped hardware (86-device clock) | 166 |
+| the same, the clock replaced by static sources | 104 |
+| the same, the clock and the ripple loop replaced by static sources | 74 |
+| this clock (54 devices at the time of the run) | 146 |
+| this clock without the 1 Tohm from every node | 163 |
+| with ngspice's device bypass on | no change |
+
+The 1.5 times target for this bench is missed (signoff/pending). The thd bench now holds the ADC
+in track, as the other benches do outside powerup, supply and char_adc_kick: each ADC edge cost
+about 15 time steps, five sixths of the record, and the harmonics of 100 Hz do not see the kicks.
+In track, THD reads 1 to 1.5 dB worse (-69.5 against -70.9 dB at tt) and the bench costs a third.
+The function bench holds the ADC in track for the same reason.
+
+| chop_function's chopped run at tt | time steps a CLK period | CPU-s a tenth of a millisecond |
+|---|---|---|
+| first clock, trtol = 50 and chgtol = 1e-16 | about 440 | 70 to 80, stopped at 74 us |
+| this clock, default tolerances | 350 | 93 |
+| this clock, chgtol = 1e-16 | 800 | 169 |
+| this clock, trtol = 20 | 525 | 81 |
+| this clock, trtol = 50 | 395 | 59, stopped at 129 us |
+
+Most of the steps sit in the 60 ns after each CLK edge, where the clock's logic and then the
+choppers switch, and in the amplifier's response to the chopper edges. The 15 CPU-s target is
+missed after these attempts (signoff/pending), so chop_function and its fault run in CI at tt only.
+
+Every operating point of the whole amplifier takes 1,600 to 2,200 Newton iterations (4 to 5 CPU-s
+at tt), because a plain Newton iteration from the kit's initial junction voltages never converges
+and ngspice falls back on gmin stepping. The gain bench solves 32 of them, the model bench 32 more,
+and the mismatch rows one to five a sample, so they are half of the CPU of CI. A .nodeset of every
+node from the last solution brought an operating point down to 12 iterations, but only with the
+exact solution: from the neighbouring code's solution it fell back on gmin stepping again.
