@@ -11,21 +11,21 @@ optran 1 1 1 0 10u 0
 
 * CLK HELD LOW, THEN HIGH
 * A CLK that shows one level only leaves one timer of the missing-edge detector drained, so the clock
-* holds its reset and the ripple loop's integrator shorted. The operating point is that state.
-op
-let supply = v(vdd)
-let held_low_out = v(outp) - v(outn)
-let reset_low = v(xdut.xcore.reset)
-ac lin 1 10 10
-let gain = mag(v(outp) - v(outn))
-alter vclk dc = op1.supply
-op
-let held_high_out = v(outp) - v(outn)
-let reset_high = v(xdut.xcore.reset)
-let held_low_mv = 1e3*op1.held_low_out/ac1.gain
-let held_high_mv = 1e3*held_high_out/ac1.gain
-let held_offset_mv = max(abs(held_low_mv), abs(held_high_mv))
-let held_reset_v = min(op1.reset_low, reset_high)
-print held_low_mv held_high_mv held_offset_mv held_reset_v
+* holds its reset and the ripple loop's integrator shorted. A sweep of 1 mV on either side of the
+* balanced bridge gives the output at zero input and the gain, from one operating point and two
+* continuation steps.
+dc vsigp -1m 1m 1m
+let output = v(outp) - v(outn)
+let held_low_mv = 1e3*output[1]/((output[2] - output[0])/2m)
+let reset_low = v(xdut.xcore.reset)[1]
+let supply = v(vdd)[1]
+alter vclk dc = dc1.supply
+dc vsigp -1m 1m 1m
+let output = v(outp) - v(outn)
+let held_high_mv = 1e3*output[1]/((output[2] - output[0])/2m)
+let reset_high = v(xdut.xcore.reset)[1]
+let held_offset_mv = max(abs(dc1.held_low_mv), abs(held_high_mv))
+let held_reset_v = min(dc1.reset_low, reset_high)
+print held_offset_mv held_reset_v
 .endc
 .end

@@ -7,29 +7,31 @@ Model comparison run of the whole amplifier gain over the 32 codes
 
 Xdut VDD 0 INP INN OUTP OUTN VOCM IREF G4 G3 G2 G1 G0 CHOP CLK pga
 
+* CODE DECODER
+* One source steps through the codes, and five behavioural sources hold the gain pins at its bits
+* through 1 ohm, against the board's 1 kohm to its own code sources at code 0. Between two codes the
+* bits ramp from one code's levels to the next, so each step of a DC sweep moves the circuit a little
+* and starts from the last step's solution. An .ac at each code solved its operating point from
+* nothing 32 times, with gmin stepping each time. The gain at each code is read at its integer level,
+* where every bit sits at its rail, as the slope of the output against 0.2 mV of input.
+Vcode code_level 0 dc 0
+Bbit4 G4 0 i=(v(G4) - {vdd}*((floor((floor(v(code_level) + 1e-6))/16 + 1e-3) - 2*floor((floor(v(code_level) + 1e-6))/32 + 1e-3)) + (v(code_level) - floor(v(code_level) + 1e-6))*((floor((floor(v(code_level) + 1e-6) + 1)/16 + 1e-3) - 2*floor((floor(v(code_level) + 1e-6) + 1)/32 + 1e-3)) - (floor((floor(v(code_level) + 1e-6))/16 + 1e-3) - 2*floor((floor(v(code_level) + 1e-6))/32 + 1e-3)))))/1
+Bbit3 G3 0 i=(v(G3) - {vdd}*((floor((floor(v(code_level) + 1e-6))/8 + 1e-3) - 2*floor((floor(v(code_level) + 1e-6))/16 + 1e-3)) + (v(code_level) - floor(v(code_level) + 1e-6))*((floor((floor(v(code_level) + 1e-6) + 1)/8 + 1e-3) - 2*floor((floor(v(code_level) + 1e-6) + 1)/16 + 1e-3)) - (floor((floor(v(code_level) + 1e-6))/8 + 1e-3) - 2*floor((floor(v(code_level) + 1e-6))/16 + 1e-3)))))/1
+Bbit2 G2 0 i=(v(G2) - {vdd}*((floor((floor(v(code_level) + 1e-6))/4 + 1e-3) - 2*floor((floor(v(code_level) + 1e-6))/8 + 1e-3)) + (v(code_level) - floor(v(code_level) + 1e-6))*((floor((floor(v(code_level) + 1e-6) + 1)/4 + 1e-3) - 2*floor((floor(v(code_level) + 1e-6) + 1)/8 + 1e-3)) - (floor((floor(v(code_level) + 1e-6))/4 + 1e-3) - 2*floor((floor(v(code_level) + 1e-6))/8 + 1e-3)))))/1
+Bbit1 G1 0 i=(v(G1) - {vdd}*((floor((floor(v(code_level) + 1e-6))/2 + 1e-3) - 2*floor((floor(v(code_level) + 1e-6))/4 + 1e-3)) + (v(code_level) - floor(v(code_level) + 1e-6))*((floor((floor(v(code_level) + 1e-6) + 1)/2 + 1e-3) - 2*floor((floor(v(code_level) + 1e-6) + 1)/4 + 1e-3)) - (floor((floor(v(code_level) + 1e-6))/2 + 1e-3) - 2*floor((floor(v(code_level) + 1e-6))/4 + 1e-3)))))/1
+Bbit0 G0 0 i=(v(G0) - {vdd}*((floor((floor(v(code_level) + 1e-6))/1 + 1e-3) - 2*floor((floor(v(code_level) + 1e-6))/2 + 1e-3)) + (v(code_level) - floor(v(code_level) + 1e-6))*((floor((floor(v(code_level) + 1e-6) + 1)/1 + 1e-3) - 2*floor((floor(v(code_level) + 1e-6) + 1)/2 + 1e-3)) - (floor((floor(v(code_level) + 1e-6))/1 + 1e-3) - 2*floor((floor(v(code_level) + 1e-6))/2 + 1e-3)))))/1
+
 .control
 optran 1 1 1 0 10u 0
-op
-let supply = v(vdd)
-set supply = "$&supply"
-destroy all
-
-* CODE SWEEP
+alter vsigp dc = -0.1m
+dc vcode 0 31 0.05
+let below = v(outp) - v(outn)
+alter vsigp dc = 0.1m
+dc vcode 0 31 0.05
+let above = v(outp) - v(outn)
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  let level4 = $supply*floor($code/16)
-  let level3 = $supply*(floor($code/8) - 2*floor($code/16))
-  let level2 = $supply*(floor($code/4) - 2*floor($code/8))
-  let level1 = $supply*(floor($code/2) - 2*floor($code/4))
-  let level0 = $supply*($code - 2*floor($code/2))
-  alter vg4 dc = $&level4
-  alter vg3 dc = $&level3
-  alter vg2 dc = $&level2
-  alter vg1 dc = $&level1
-  alter vg0 dc = $&level0
-  ac lin 1 100 100
-  let gain = db(v(outp) - v(outn))
+  let gain = db((dc2.above[20*$code] - dc1.below[20*$code])/0.2m)
   echo "data amplifier $code $&gain"
-  destroy all
 end
 .endc
 .end

@@ -382,4 +382,11 @@ at tt), because a plain Newton iteration from the kit's initial junction voltage
 and ngspice falls back on gmin stepping. The gain bench solves 32 of them, the model bench 32 more,
 and the mismatch rows one to five a sample, so they are half of the CPU of CI. A .nodeset of every
 node from the last solution brought an operating point down to 12 iterations, but only with the
-exact solution: from the neighbouring code's solution it fell back on gmin stepping again.
+exact solution: from the neighbouring code's solution it fell back on gmin stepping again. A DC
+sweep of one code source through the 32 codes did the same at every step, because the five gain
+pins jump a whole supply between codes. The model's comparison run now drives the pins through
+decoders whose bits ramp from one code's levels to the next, and sweeps the code in steps of 0.05:
+each step then starts from the last one's solution, 621 steps take 3,600 iterations against 45,000,
+and the model bench costs 8 CPU-minutes for the five corners against 16, with the same gain errors
+to 0.004 dB. The held-clock bench reads its offset and gain from one such sweep of the input. The
+gain bench still needs an operating point of its own for each code's .ac.
