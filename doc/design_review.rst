@@ -159,10 +159,9 @@ block rows (``fb_...``, ``rt_...``, ``bias_...``) are the project's own rows in 
      - high
      - f_ch is 100 kHz. The model carries the switched conductance, with C_e read from a block
        run of the swapped nets on the drawn core (352 to 369 fF, 0.14 to 0.15 uS).
-     - ``chop_gain_shift`` and ``model_chop_shift_error`` in ``sweeps/chopped.toml``, run by
-       ``make chopped`` and not in CI (see ``signoff/pending``). The model's predicted shift at
-       code 31 is -0.24 to -0.33 dB. The transistors gave -0.39 dB at ss_hot; the other corners
-       have no transistor figure yet.
+     - ``chop_gain_shift`` at tt in CI (0.31 dB), and at every corner in ``make chopped``
+       (-0.28 to -0.37 dB in design runs of the committed circuit); ``model_chop_shift_error`` in
+       ``sweeps/chopped.toml``. The model's predicted shift at code 31 is -0.24 to -0.33 dB.
    * - C2
      - Review of the chopper mode. The offset's ripple at f_ch is 0.10 to 0.15 mV input-referred
        a sigma at 200 kHz, far above the 10 uV target, wherever an unsynchronised ADC samples.
@@ -177,9 +176,9 @@ block rows (``fb_...``, ``rt_...``, ``bias_...``) are the project's own rows in 
      - medium
      - chop_clock divides CLK by two, so each phase lasts one CLK period, and is held in the
        straight phase while CHOP is low.
-     - ``chop_clock_block`` with CLK at 45/55 and ``chop_offset`` with CLK at 45/55, both in
-       ``sweeps/chopped.toml``. On the clock's own bench both phases were one CLK period long to
-       within 2 ns at all five corners.
+     - ``chop_clock_block`` with CLK at 45/55 in CI at every corner, and ``chop_offset`` with
+       CLK at 45/55 in ``sweeps/chopped.toml``. On the clock's own bench both phases were one CLK
+       period long to within 2 ns at all five corners, with CLK at 45/55 and at 55/45.
    * - C4
      - Review of the chopper mode. Two 1 kohm input switch paths add 6.6 nV/rtHz at 125 C and
        lose the 25 nV/rtHz stretch row at ss_hot.

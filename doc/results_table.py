@@ -6,7 +6,7 @@ from collections import defaultdict
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
 
-def table(rows, highest=()):
+def table(rows, highest=(), sources=None):
     """Markdown table of sign-off runs' values.csv: a row each, a column each corner. Mismatch
     rows show their statistic, or the worst sample, at the corner they ran at: the least, or the
     greatest for the rows named in highest, whose limit is a maximum. A row's netlist
@@ -30,6 +30,9 @@ def table(rows, highest=()):
             values[name][corner] = value
             if "sigma" in where:
                 values[name]["note"] = where.split(", ", 1)[1]
+    for name, source in (sources or {}).items():
+        if name in netlists:
+            netlists[name] = source
     lines = ["| Row | Unit | " + " | ".join(CORNERS) + " | From |", "|---|---|" + "---|" * len(CORNERS) + "---|"]
     for name in order:
         cells = [f"{values[name][corner]:.4g}" if corner in values[name] else "" for corner in CORNERS]
@@ -42,6 +45,8 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="Results table for the README from a sign-off run")
     parser.add_argument("values", nargs="+",
                         help="build/signoff/NAME/spec/values.csv of a signoff run, or LABEL=PATH to name its netlist")
+    parser.add_argument("--source", action="append", default=[],
+                        help="ROW=TEXT, what the row ran on where its configuration's label does not say it")
     parser.add_argument("--highest", action="append", default=[],
                         help="a sampled row whose limit is a maximum, so its worst sample is the greatest")
     options = parser.parse_args(arguments)
@@ -50,7 +55,8 @@ def main(arguments=None):
         label, _, path = argument.rpartition("=")
         with open(path, newline="") as file:
             rows += [dict(row, label=label) for row in csv.DictReader(file)]
-    print(table(rows, highest=set(options.highest)))
+    sources = dict(argument.split("=", 1) for argument in options.source)
+    print(table(rows, highest=set(options.highest), sources=sources))
     return 0
 
 

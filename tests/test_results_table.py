@@ -49,6 +49,14 @@ def test_model_rows_are_marked_as_the_model():
     assert cells(text, "gain_top")[-1] == "extracted core"
 
 
+def test_a_row_can_name_its_own_source():
+    rows = [row("chop_nonoverlap_min", "tt", 20.3, unit="ns", label="extracted core"),
+            row("gain_top", "tt", 41.0, label="extracted core")]
+    text = results_table.table(rows, sources={"chop_nonoverlap_min": "clock schematic"})
+    assert cells(text, "chop_nonoverlap_min")[-1] == "clock schematic"
+    assert cells(text, "gain_top")[-1] == "extracted core"
+
+
 def test_a_garbled_value_fails():
     with pytest.raises(ValueError):
         results_table.table([row("gain_top", "tt", "forty")])

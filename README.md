@@ -83,13 +83,18 @@ the ripple loop cannot integrate its own mismatch while no edges arrive.
 ## Results
 
 The table below was made by `doc/results_table.py` from the `spec/values.csv` files of the
-clean-clone CI run of commit 3fe7328 (2026-12-20, `make check`, SIGNOFF PASS for all three
-configurations). Every row ran in continuous mode, with CHOP and CLK low.
+clean-clone CI run of commit a56912d (2026-12-20, `.ci/run`, SIGNOFF PASS for all three
+configurations). Rows up to model_gain, and the supply and held-clock rows, ran in continuous
+mode with CHOP low or with CLK held; chop_gain_top, chop_gain_shift and chop_idd ran chopping at
+100 kHz.
 
 - Rows marked "extracted core" simulate the whole amplifier with the drawn core (gm_in, gm_fb,
   rt_stage, cmfb and the straps between them) from its extraction, with parallel fingers merged,
-  and gain_bias as a schematic with estimated wire loads. Mismatch rows ran 30 fixed-seed samples
-  at tt.
+  and gain_bias, the input and feedback choppers, the clock and the ripple loop as schematics with
+  estimated wire loads. offset_sigma and cmrr ran 30 fixed-seed samples at tt, chop_held_offset
+  the first two samples at every corner.
+- Rows marked "clock schematic" come from the clock's own bench, the schematic clock with its phase
+  loads.
 - Rows marked "model" are figures of the model bench. model_gain is the model's largest gain
   error against the extracted core over the 32 codes, and model_min_step is the model's own
   smallest step.
@@ -98,28 +103,43 @@ configurations). Every row ran in continuous mode, with CHOP and CLK low.
 - Rows marked "schematic" (fb_triode_overdrive down) are the project's own block rows of
   signoff/blocks.toml. They read device internals, which an extraction renumbers.
 
-The limits of the project's own rows (model_min_step and the cell and block rows) are design
-targets.
+The limits of the project's own rows (model_min_step, the clock, supply, held-clock and chopped
+rows, and the cell and block rows) are design targets.
 
 | Row | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | From |
 |---|---|---|---|---|---|---|---|
 | gain_top | dB | 41 | 42.05 | 39.85 | 42.01 | 39.78 | extracted core |
 | gain_span | dB | 20.71 | 20.48 | 20.96 | 20.51 | 20.99 | extracted core |
-| gain_monotonic | dB | 0.2593 | 0.2581 | 0.2621 | 0.2581 | 0.2623 | extracted core |
+| gain_monotonic | dB | 0.2593 | 0.2581 | 0.2621 | 0.2582 | 0.2623 | extracted core |
 | bandwidth | kHz | 34.33 | 37.38 | 27.41 | 41.37 | 30.31 | extracted core |
-| thd_top | dB | -70.94 | -67.26 | -72.74 | -69.06 | -74.77 | extracted core |
-| thd_top_stretch | dB | -70.94 | -67.26 | -72.74 | -69.06 | -74.77 | extracted core |
+| thd_top | dB | -69.47 | -66.2 | -71.23 | -67.73 | -72.95 | extracted core |
+| thd_top_stretch | dB | -69.47 | -66.2 | -71.23 | -67.73 | -72.95 | extracted core |
 | noise_top | nV/rtHz | 18.93 | 16.08 | 24.68 | 15.08 | 23.36 | extracted core |
 | noise_top_stretch | nV/rtHz | 18.93 | 16.08 | 24.68 | 15.08 | 23.36 | extracted core |
-| offset_sigma | mV | 0.3435 |  |  |  |  | extracted core, sigma of 30 samples |
-| cmrr | dB | 91.64 |  |  |  |  | extracted core, worst of the samples |
+| offset_sigma | mV | 0.4015 |  |  |  |  | extracted core, sigma of 30 samples |
+| cmrr | dB | 87.89 |  |  |  |  | extracted core, worst of the samples |
 | pm_diff | deg | 90.29 | 90.3 | 90.32 | 90.26 | 90.27 | extracted core |
-| pm_cm | deg | 75.26 | 76.57 | 76.11 | 74.84 | 74.2 | extracted core |
-| powerup | us | 85.61 | 98.41 | 95.53 | 75.62 | 74.37 | extracted core |
-| supply_current | uA | 151.1 |  |  |  |  | extracted core |
-| function_typical | dB | 40.93 |  |  |  |  | extracted core |
-| function | dB | 40.93 | 41.98 | 39.75 | 41.94 | 39.69 | extracted core |
-| model_gain | dB | 0.03321 | 0.04236 | 0.02501 | 0.03906 | 0.02226 | model |
+| pm_cm | deg | 75.19 | 76.51 | 76.05 | 74.79 | 74.13 | extracted core |
+| powerup | us | 86.03 | 98.62 | 95.78 | 75.94 | 74.59 | extracted core |
+| supply_current | uA | 151.3 |  |  |  |  | extracted core |
+| function_typical | dB | 41 |  |  |  |  | extracted core |
+| function | dB | 41 | 42.05 | 39.85 | 42.01 | 39.78 | extracted core |
+| model_gain | dB | 0.03321 | 0.04236 | 0.02867 | 0.03906 | 0.0223 | model |
+| chop_nonoverlap_min | ns | 20.33 | 19.78 | 32.31 | 14.06 | 23.27 | clock schematic |
+| chop_nonoverlap_max | ns | 20.86 | 20.47 | 32.44 | 14.37 | 23.32 | clock schematic |
+| chop_clock_current | uA | 3.762 |  |  |  |  | clock schematic |
+| chop_missing_edge_min | us | 21.92 | 21.54 | 16.91 | 27.99 | 21.74 | clock schematic |
+| chop_missing_edge_max | us | 23.05 | 22.33 | 17.74 | 29.58 | 23.14 | clock schematic |
+| chop_restart_gap_min | ns | 20.4 | 19.8 | 32.4 | 14.1 | 23.2 | clock schematic |
+| chop_restart_gap_max | ns | 20.4 | 19.8 | 32.4 | 14.1 | 23.2 | clock schematic |
+| chop_ramp_order | ns | 219.5 | 26.5 | 76.06 | 126.9 | 46.31 | clock schematic |
+| supply_ramp_settle | us | 0 | 0 | 0 | 0 | 0 | extracted core |
+| supply_dip_settle | us | 1.534 | 1.724 | 1.889 | 1.614 | 2.202 | extracted core |
+| chop_held_offset | mV | 1.157 | 1.023 | 1.09 | 1.261 | 1.341 | extracted core, worst of the samples |
+| chop_held_reset | V | 3.3 | 3 | 3 | 3.6 | 3.6 | extracted core |
+| chop_gain_top | dB | 40.35 |  |  |  |  | extracted core |
+| chop_gain_shift | dB | 0.3116 |  |  |  |  | extracted core |
+| chop_idd | uA | 152.4 |  |  |  |  | extracted core |
 | model_min_step | dB | 0.2594 | 0.2582 | 0.2621 | 0.2583 | 0.2623 | model |
 | gm_in_transconductance | uS | 486.6 | 620.1 | 352.3 | 635.1 | 359.4 | extracted cell |
 | gm_fb_linearity | % | 0.2099 | 0.3592 | 0.1395 | 0.3066 | 0.06654 | extracted cell |
@@ -135,28 +155,31 @@ targets.
 | rt_headroom | V | 0.2358 | 0.21 | 0.2687 | 0.2115 | 0.2741 | schematic |
 | rt_pm_cm | deg | 71.94 | 73.01 | 72.52 | 71.75 | 71.21 | schematic |
 
-The bandwidth is 6 to 7% lower than in the run of commit e6c6d37 (27.4 against 29.4 kHz at
-ss_hot), because the ripple loop's 1 pF sense capacitors load each output in both modes. The
-noise at ss_hot rose from 24.44 to 24.68 nV/rtHz with the input chopper's two 260 ohm paths, so
-the stretch row still holds, and the supply current from 145.8 to 151.1 uA with the ripple loop's
-bias. The offset sigma of 30 samples reads 0.344 mV against 0.469 mV before, because the new
-devices change which draw each seed gives. Runs outside CI are recorded in doc/sweeps.md and
-doc/characterisation.md, from commit 6a0363a and e6c6d37, before the chopper cells existed.
+The thd and function benches now hold the ADC in track (doc/design_notes.md), so THD reads 1 to
+1.5 dB worse than with the ADC clocked (-66.2 against -67.3 dB at ss_cold) and the transient gain
+0.07 dB higher. The offset sigma of 30 samples reads 0.40 mV against 0.34 mV in the run of
+3fe7328, because the new clock changes which draw each seed gives. Runs outside CI are recorded in
+doc/sweeps.md and doc/characterisation.md, from commit 6a0363a and e6c6d37, before the chopper
+cells existed.
 
-That CI run took 951 s of wall time and 83.4 CPU-minutes (`time bash .ci/run` on 8 cores),
-inside the 90 CPU-minutes that `make check` may take, and about 45 minutes of wall time on two
-cores. A later clean-clone run of the same circuits (commit 883a23d) took 1066 s and 89.7
-CPU-minutes, at the edge of that budget. Against the run of e6c6d37 (21.6 CPU-minutes) every transient now takes about four times
-as long, with the choppers, the ripple loop and the clock's unpowered logic in the netlist; the
-cause is not understood yet (doc/design_notes.md). The thd bench takes about 2 CPU-minutes a
-corner.
+That CI run took 1440 s of wall time and 91.0 CPU-minutes (`time bash .ci/run` on 8 cores, 90.0 of
+them user time), of which about one went to the package installs, the Python environment and the
+gm/ID tables, so `make check` took about 90 CPU-minutes, at the limit of its budget, and would take
+about 50 minutes of wall time on two cores. A chopped transient costs 83 to 97 CPU-s a tenth of a
+millisecond at tt, at 350 to 600 time steps a CLK period, so chop_function takes about 7 CPU-minutes
+a corner and its rows run at tt alone. The thd bench as it now stands took 53 CPU-s at tt in that
+run; with the ADC clocked, as at commit 08763b2, it costs 2.9 times its figure there (146 against
+51 CPU-s on one machine). Both cost targets are missed and listed in signoff/pending, with the
+attempts in doc/design_notes.md.
 
 ## Model
 
 `model/` is a numpy and scipy model of the amplifier. The command bench `model` of
 signoff/pga.toml runs it at each corner. It simulates the blocks alone through the sign-off's
 header and netlist (decks in benches/model), takes its parameters from those runs, and then
-simulates the whole amplifier's gain at the 32 codes to compare.
+simulates the whole amplifier's low-frequency gain at the 32 codes to compare. That run drives the
+gain pins from one swept code source through decoders whose bits ramp between codes, so one DC
+sweep passes all 32 codes from a single operating point (doc/design_notes.md).
 
 | Parameter | Block run |
 |---|---|
