@@ -60,7 +60,7 @@ Cclk CLK 0 0.5p
 * never recovers. A source with no load puts two bursts of 31 time points, 2 ns apart, into every
 * 0.999 CLK periods of a chopped run. Each burst restarts the integration at first order, and the
 * bursts drift through the CLK period. With them, chopped runs of the committed circuit went to the
-* end at every corner; without them half stopped (doc/design_notes.md).
+* end at every corner (doc/design_notes.md).
 Vsteps steps 0 dc 0 pwl(0n 0 2n 1 4n 0 6n 1 8n 0 10n 1 12n 0 14n 1 16n 0 18n 1 20n 0 22n 1 24n 0 26n 1 28n 0 30n 1 32n 0 34n 1 36n 0 38n 1 40n 0 42n 1 44n 0 46n 1 48n 0 50n 1 52n 0 54n 1 56n 0 58n 1 60n 0 {clk_duty/clk_freq+0n} 0 {clk_duty/clk_freq+2n} 1 {clk_duty/clk_freq+4n} 0 {clk_duty/clk_freq+6n} 1 {clk_duty/clk_freq+8n} 0 {clk_duty/clk_freq+10n} 1 {clk_duty/clk_freq+12n} 0 {clk_duty/clk_freq+14n} 1 {clk_duty/clk_freq+16n} 0 {clk_duty/clk_freq+18n} 1 {clk_duty/clk_freq+20n} 0 {clk_duty/clk_freq+22n} 1 {clk_duty/clk_freq+24n} 0 {clk_duty/clk_freq+26n} 1 {clk_duty/clk_freq+28n} 0 {clk_duty/clk_freq+30n} 1 {clk_duty/clk_freq+32n} 0 {clk_duty/clk_freq+34n} 1 {clk_duty/clk_freq+36n} 0 {clk_duty/clk_freq+38n} 1 {clk_duty/clk_freq+40n} 0 {clk_duty/clk_freq+42n} 1 {clk_duty/clk_freq+44n} 0 {clk_duty/clk_freq+46n} 1 {clk_duty/clk_freq+48n} 0 {clk_duty/clk_freq+50n} 1 {clk_duty/clk_freq+52n} 0 {clk_duty/clk_freq+54n} 1 {clk_duty/clk_freq+56n} 0 {clk_duty/clk_freq+58n} 1 {clk_duty/clk_freq+60n} 0 {0.999/clk_freq} 0) td={clk_run > 0 ? 0.25/clk_freq : 1} r=0
 Rsteps steps 0 1meg
 
