@@ -7,7 +7,9 @@ PGA output during a gain change from code 0 to code 31 and back
 Xdut VDD 0 INP INN OUTP OUTN VOCM IREF G4 G3 G2 G1 G0 CHOP CLK pga
 
 .control
-optran 1 1 1 0 10u 0
+* The direct Newton attempt from the initial junction voltages never converges for the whole
+* amplifier, so the operating point starts at gmin stepping, with source stepping behind it.
+optran 0 1 1 0 10u 0
 
 * BRIDGE INPUT
 * 3 mV of DC input gives about 0.34 V out at code 31 and 30 mV at code 0. The sine's offset is

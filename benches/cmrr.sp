@@ -6,16 +6,20 @@ PGA common-mode rejection at 50 Hz, codes 0 and 31
 
 Xdut VDD 0 INP INN OUTP OUTN VOCM IREF G4 G3 G2 G1 G0 CHOP CLK pga
 
+* Each .ac solves its own operating point, so the code levels take the supply from the deck.
+.csparam supply={vdd}
+
 .control
-optran 1 1 1 0 10u 0
-op
-let supply = v(vdd)
+* The direct Newton attempt from the initial junction voltages never converges for the whole
+* amplifier, so the operating point starts at gmin stepping, with source stepping behind it.
+optran 0 1 1 0 10u 0
+setplot const
 let rejection = vector(2)
 let differential_gain = vector(2)
 
 * CODE 0, THEN CODE 31
 foreach pass 0 1
-  let level = op1.supply*$pass
+  let level = supply*$pass
   alter vg4 dc = $&level
   alter vg3 dc = $&level
   alter vg2 dc = $&level
@@ -24,15 +28,15 @@ foreach pass 0 1
   alter @vsigp[acmag] = 0.5
   alter @vsign[acmag] = -0.5
   ac lin 1 50 50
-  let op1.differential_gain[$pass] = mag(v(outp) - v(outn))
+  let const.differential_gain[$pass] = mag(v(outp) - v(outn))
   alter @vsigp[acmag] = 1
   alter @vsign[acmag] = 1
   ac lin 1 50 50
   let common_gain = mag(v(outp) - v(outn))
-  let op1.rejection[$pass] = db(op1.differential_gain[$pass]/common_gain)
+  let const.rejection[$pass] = db(const.differential_gain[$pass]/common_gain)
 end
 
-setplot op1
+setplot const
 let cmrr_db = minimum(rejection)
 print cmrr_db
 .endc

@@ -6,10 +6,14 @@ PGA gain and bandwidth over the 32 codes
 
 Xdut VDD 0 INP INN OUTP OUTN VOCM IREF G4 G3 G2 G1 G0 CHOP CLK pga
 
+* Each .ac solves its own operating point, so the code levels take the supply from the deck.
+.csparam supply={vdd}
+
 .control
-optran 1 1 1 0 10u 0
-op
-let supply = v(vdd)
+* The direct Newton attempt from the initial junction voltages never converges for the whole
+* amplifier, so the operating point starts at gmin stepping, with source stepping behind it.
+optran 0 1 1 0 10u 0
+setplot const
 let gain_db = vector(32)
 let bw_khz = vector(32)
 
@@ -20,11 +24,11 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let bit2 = floor($code/4) - 2*floor($code/8)
   let bit1 = floor($code/2) - 2*floor($code/4)
   let bit0 = $code - 2*floor($code/2)
-  let level4 = op1.supply*bit4
-  let level3 = op1.supply*bit3
-  let level2 = op1.supply*bit2
-  let level1 = op1.supply*bit1
-  let level0 = op1.supply*bit0
+  let level4 = supply*bit4
+  let level3 = supply*bit3
+  let level2 = supply*bit2
+  let level1 = supply*bit1
+  let level0 = supply*bit0
   alter vg4 dc = $&level4
   alter vg3 dc = $&level3
   alter vg2 dc = $&level2
@@ -35,13 +39,13 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   meas ac low find response at=100
   let cut = low - 3
   meas ac corner when response=$&cut fall=1
-  let op1.gain_db[$code] = low
-  let op1.bw_khz[$code] = corner/1e3
+  let const.gain_db[$code] = low
+  let const.bw_khz[$code] = corner/1e3
   destroy
 end
 
 * FIGURES
-setplot op1
+setplot const
 let steps = gain_db[1,31] - gain_db[0,30]
 let top_db = gain_db[31]
 let span_db = gain_db[31] - gain_db[0]

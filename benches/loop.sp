@@ -12,10 +12,14 @@ Vproben OUTN FBN dc 0 ac 0
 Iprobep 0 OUTP dc 0 ac 0
 Iproben 0 OUTN dc 0 ac 0
 
+* Each .ac solves its own operating point, so the code levels take the supply from the deck.
+.csparam supply={vdd}
+
 .control
-optran 1 1 1 0 10u 0
-op
-let supply = v(vdd)
+* The direct Newton attempt from the initial junction voltages never converges for the whole
+* amplifier, so the operating point starts at gmin stepping, with source stepping behind it.
+optran 0 1 1 0 10u 0
+setplot const
 let margin_diff = vector(4)
 let margin_cm = vector(4)
 let crossover_diff = vector(4)
@@ -26,7 +30,7 @@ let case = 0
 * The loop gain comes from a voltage and a current injection (Tian's method), each applied
 * in odd mode for the differential loop and in even mode for the common-mode loop.
 foreach pass 0 1
-  let level = op1.supply*$pass
+  let level = supply*$pass
   alter vg4 dc = $&level
   alter vg3 dc = $&level
   alter vg2 dc = $&level
@@ -55,21 +59,21 @@ foreach pass 0 1
       let phase = 180/pi*cph(returned)
       meas ac unity when magnitude=0 fall=1
       meas ac lag find phase when magnitude=0 fall=1
-      let index = op1.case
+      let index = const.case
       if $sign < 0
-        let op1.margin_diff[index] = 180 + lag
-        let op1.crossover_diff[index] = unity/1e3
+        let const.margin_diff[index] = 180 + lag
+        let const.crossover_diff[index] = unity/1e3
       else
-        let op1.margin_cm[index] = 180 + lag
-        let op1.crossover_cm[index] = unity/1e3
+        let const.margin_cm[index] = 180 + lag
+        let const.crossover_cm[index] = unity/1e3
       end
     end
-    let op1.case = op1.case + 1
+    let const.case = const.case + 1
   end
 end
 
 * FIGURES
-setplot op1
+setplot const
 let pm_diff_deg = vecmin(margin_diff)
 let pm_cm_deg = vecmin(margin_cm)
 let fc_diff_khz = vecmin(crossover_diff)

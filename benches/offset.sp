@@ -7,12 +7,15 @@ PGA input offset at code 31, one mismatch sample
 Xdut VDD 0 INP INN OUTP OUTN VOCM IREF G4 G3 G2 G1 G0 CHOP CLK pga
 
 .control
-optran 1 1 1 0 10u 0
-op
-let output_offset = v(outp) - v(outn)
+* The direct Newton attempt from the initial junction voltages never converges for the whole
+* amplifier, so the operating point starts at gmin stepping, with source stepping behind it.
+optran 0 1 1 0 10u 0
+* The .ac keeps its operating point as a plot of its own, so one operating point serves both.
+option keepopinfo
 ac lin 1 10 10
 let gain = mag(v(outp) - v(outn))
-let vos_mv = 1e3*op1.output_offset/gain
+let output_offset = op1.v(outp) - op1.v(outn)
+let vos_mv = 1e3*output_offset/gain
 print vos_mv
 .endc
 .end

@@ -198,9 +198,10 @@ block rows (``fb_...``, ``rt_...``, ``bias_...``) are the project's own rows in 
        (runs with it off went through). Every NMOS path of the clock that switches the supply is
        two devices in series, its NMOS are 1 um long or more, its first inverter is slow and every
        logic node carries 20 fF of estimated wire load.
-     - ``chop_gain_top``, ``chop_gain_shift`` and ``chop_idd`` at tt in CI, with the
-       ``chop_bottom_phases`` fault; ``make chopped`` at the other corners (see
-       ``signoff/pending``).
+     - ``chop_gain_top`` and ``chop_idd`` at tt, ``chop_gain_bound`` at ss_hot and ff_hot and
+       ``chop_gain_shift`` at tt, ss_hot and ff_hot in CI, the corners that bound the chopped
+       gain and shift, with the ``chop_bottom_phases`` fault at tt; ss_cold and ff_cold in
+       ``make chopped`` (see ``signoff/pending``).
    * - K2
      - Review of the chopped mode as built. With CHOP low, a supply dip to 1.8 V and a 10 ms
        supply ramp stopped with "timestep too small", and both ran clean without the clock or
@@ -231,7 +232,12 @@ block rows (``fb_...``, ``rt_...``, ``bias_...``) are the project's own rows in 
      - medium
      - A clock of 69 devices. The cost targets are still missed (``signoff/pending``), because
        the cost of a time step follows the number of transistors, about 200 against 75 in the
-       first amplifier.
+       first amplifier, and the clock's logic needs reltol 1e-4 and the board's bursts of time
+       points to run to the end: with ideal phases in its place a chopped run took 17 CPU-s a
+       tenth of a millisecond at reltol 1e-3, while the clock itself stopped at that tolerance
+       unless the impact ionisation of its PMOS was turned off in a design-aid copy of the model.
+       Operating points start at gmin stepping and the offset, gain, loop and CMRR benches
+       solve fewer of them, which pays for chop_function at two more corners.
      - CPU and step counts in the README and ``doc/design_notes.md``.
    * - K5
      - Review of the chopped mode as built. With CHOP high and CLK stopped, the ripple loop

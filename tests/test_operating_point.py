@@ -30,3 +30,10 @@ def test_bench_line_solves_by_dc_methods(tmp_path):
     log = simulate(tmp_path, "optran 1 1 1 0 10u 0")
     assert "Transient op started" not in log
     assert "v(clamp) = 9.96" in log
+
+
+def test_whole_amplifier_line_starts_at_gmin_stepping(tmp_path):
+    """The whole amplifier's benches skip the direct Newton attempt and still solve by DC methods alone."""
+    log = simulate(tmp_path, "optran 0 1 1 0 10u 0")
+    assert "Transient op started" not in log
+    assert "v(clamp) = 9.96" in log

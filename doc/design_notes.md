@@ -390,3 +390,69 @@ each step then starts from the last one's solution, 621 steps take 3,600 iterati
 and the model bench costs 8 CPU-minutes for the five corners against 16, with the same gain errors
 to 0.004 dB. The held-clock bench reads its offset and gain from one such sweep of the input. The
 gain bench still needs an operating point of its own for each code's .ac.
+
+## The clock's impact ionisation and the cost of a chopped run
+
+A fourth attempt at the 15 CPU-s target looked for a looser tolerance that the chopped runs survive.
+Design-aid runs, never committed as product, on one machine: chop_function as at ba23cc3 at the five
+corners with CLK at 45/55 and 55/45, and the clock's own bench the same way.
+
+| chop_function, reltol and board | Runs to the end |
+|---|---|
+| 1e-4, drifting bursts (as committed) | 10 of 10 |
+| 1e-4, no bursts | 3 of 10, seven stopped 136.25 us in, at a CLK edge |
+| 1e-3, drifting bursts | 3 of 10 |
+| 1e-3, no bursts | 1 of 10 |
+| 1e-3, no bursts, ideal phase sources in place of chop_clock | 5 of 5 (CLK at 50/50) |
+| 1e-3, no bursts, chop_clock running on its wire loads alone, ideal phases to the amplifier | 2 of 5 (CLK at 50/50) |
+
+With ideal phases the chopped run took about 150 time steps a CLK period and 17 CPU-s a tenth of
+a millisecond at tt, and gave 40.35 dB at code 31, as the clock does at reltol 1e-4. So the clock's
+own logic is what stops the runs and what costs most. The clock's bench at reltol 1e-3 ran to the
+end in 7 of 10 runs. With the kit's model copied and impact ionisation turned off in chosen devices:
+
+| Clock bench at reltol 1e-3, impact ionisation off in | Runs to the end |
+|---|---|
+| none | 7 of 10 |
+| every device of the clock | 10 of 10 |
+| every PMOS of the clock | 10 of 10 |
+| every NMOS of the clock | 7 of 10 |
+| the divider (24 devices) | 10 of 10 |
+| the divider's 12 PMOS | 9 of 10 |
+| the NAND pull-ups, the clocked inputs or the keepers alone | 6 to 8 of 10 |
+
+The kit's hv PMOS has a weaker impact ionisation than its NMOS at the supply, but a steeper one
+(exponent coefficient 38.6 V against 22.0 V), so a Newton iterate a few volts beyond the supply
+multiplies it by far more. Circuit changes tried against it, at reltol 1e-3 on the clock's bench:
+
+| Change to the clock | Runs to the end |
+|---|---|
+| every PMOS as two in series | 1 of 10 |
+| the divider's PMOS as two in series | 2 of 10 |
+| the divider's PMOS 1.5 um long | 6 of 10 |
+| 60 fF on the divider's and the non-overlap's nodes | 6 of 10 |
+| 20 fF on every stack node | 9 of 10 |
+
+None reaches 10 of 10, so the chopped runs keep reltol 1e-4 and the drifting bursts, and the cost
+stays about 83 CPU-s a tenth of a millisecond (signoff/pending). The chopped rows run at tt and at
+the corners that bound them in the design runs of ba23cc3: ss_hot has the lowest gain at code 31
+(38.97 dB) and ff_hot the largest shift (0.37 dB).
+
+## Operating points without the direct Newton attempt
+
+Every operating point of the whole amplifier fell back on gmin stepping after a direct Newton
+attempt that never converged. Starting at gmin stepping (`optran 0 1 1`) found the same solution
+to 4 nV in 656 iterations against 1,559 for code 31 at tt, and 3,541 against 9,111 for one CMRR
+sample; over eight decks of the sign-off (mismatch samples, cold corners, loop, noise, thd) it saved
+0 to 60% of the iterations with the same figures to eight digits. The offset bench now reads its
+output offset from the .ac's own operating point (option keepopinfo), one operating point a sample
+instead of two, and the gain, loop and CMRR benches take the supply from the deck instead of a first
+operating point of their own.
+
+Two transients were shortened to pay for chop_function at ss_hot and ff_hot. The function bench
+integrates one 1 kHz period a millisecond after the operating point and one after the code change,
+instead of three from 2 ms, in 4 ms instead of 10; it gave 41.00303 dB at tt, as before.
+chop_function's code-31 window starts 60 us into the run instead of 100 us, 55 us after CHOP rises,
+and the run is 0.31 ms instead of 0.35; in a design run at tt and ff_hot the code-31 gains and
+shifts matched the longer run's to 0.001 dB. With 40 us instead of 50 us after the code change the
+code-0 shift read 0.005 dB larger, so that wait stays at 50 us.
