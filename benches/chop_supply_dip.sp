@@ -11,7 +11,7 @@ Xdut VDD 0 INP INN OUTP OUTN VOCM IREF G4 G3 G2 G1 G0 CHOP CLK pga
 * amplifier, so the operating point starts at gmin stepping, with source stepping behind it.
 optran 0 1 1 0 10u 0
 save v(outp) v(outn) v(vocm) v(chop)
-tran 0.1u 0.4m 0 0.2u
+tran 0.1u 0.3m 0 0.2u
 let output = v(outp) - v(outn)
 let common = (v(outp) + v(outn))/2 - v(vocm)
 wrdata chop_dip_wave.txt output common v(chop)

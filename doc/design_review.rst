@@ -212,7 +212,7 @@ block rows (``fb_...``, ``rt_...``, ``bias_...``) are the project's own rows in 
        maximum step of 2 us and the 100 us power-up with 0.5 us, because the phase drivers
        wake at about 0.6 V of supply and a longer step across that stops the run at ff_cold.
      - ``supply_ramp_settle`` and ``supply_dip_settle`` at every corner in CI; the chopped dip
-       (``chop_dip_settle``) in ``make chopped``.
+       (``chop_dip_settle``) at tt in CI and at the other corners in ``make chopped``.
    * - K3
      - Review of the chopped mode as built. The clock's logic was powered only while CHOP was
        high, so its latches woke in an arbitrary state, paired the phases the wrong way round at

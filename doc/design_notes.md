@@ -444,7 +444,10 @@ Every operating point of the whole amplifier fell back on gmin stepping after a 
 attempt that never converged. Starting at gmin stepping (`optran 0 1 1`) found the same solution
 to 4 nV in 656 iterations against 1,559 for code 31 at tt, and 3,541 against 9,111 for one CMRR
 sample; over eight decks of the sign-off (mismatch samples, cold corners, loop, noise, thd) it saved
-0 to 60% of the iterations with the same figures to eight digits. The offset bench now reads its
+0 to 60% of the iterations with the same figures to eight digits. The benches that start from zero
+supply (powerup, supply_ramp, chop_powerup) keep the direct attempt, which converges there at once:
+started at gmin stepping, chop_powerup stopped with "timestep too small" 20.6 us into its ramp at
+tt, and powerup's settling times moved by up to 0.02 us. The offset bench now reads its
 output offset from the .ac's own operating point (option keepopinfo), one operating point a sample
 instead of two, and the gain, loop and CMRR benches take the supply from the deck instead of a first
 operating point of their own.
