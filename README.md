@@ -83,10 +83,10 @@ the ripple loop cannot integrate its own mismatch while no edges arrive.
 ## Results
 
 The table below was made by `doc/results_table.py` from the `spec/values.csv` files of the
-clean-clone CI run of commit a56912d (2026-12-20, `.ci/run`, SIGNOFF PASS for all three
+clean-clone CI run of commit 1a03ee2 (2026-12-20, `.ci/run`, SIGNOFF PASS for all three
 configurations). Rows up to model_gain, and the supply and held-clock rows, ran in continuous
-mode with CHOP low or with CLK held; chop_gain_top, chop_gain_shift and chop_idd ran chopping at
-100 kHz.
+mode with CHOP low or with CLK held; chop_gain_top, chop_gain_bound, chop_gain_shift, chop_idd and
+chop_dip_settle ran chopping at 100 kHz.
 
 - Rows marked "extracted core" simulate the whole amplifier with the drawn core (gm_in, gm_fb,
   rt_stage, cmfb and the straps between them) from its extraction, with parallel fingers merged,
@@ -138,8 +138,10 @@ rows, and the cell and block rows) are design targets.
 | chop_held_offset | mV | 1.157 | 1.023 | 1.09 | 1.261 | 1.341 | extracted core, worst of the samples |
 | chop_held_reset | V | 3.3 | 3 | 3 | 3.6 | 3.6 | extracted core |
 | chop_gain_top | dB | 40.35 |  |  |  |  | extracted core |
-| chop_gain_shift | dB | 0.3116 |  |  |  |  | extracted core |
+| chop_gain_bound | dB |  |  | 38.97 |  | 38.99 | extracted core |
+| chop_gain_shift | dB | 0.3104 |  | 0.3474 |  | 0.3669 | extracted core |
 | chop_idd | uA | 152.4 |  |  |  |  | extracted core |
+| chop_dip_settle | us | 20 |  |  |  |  | extracted core |
 | model_min_step | dB | 0.2594 | 0.2582 | 0.2621 | 0.2583 | 0.2623 | model |
 | gm_in_transconductance | uS | 486.6 | 620.1 | 352.3 | 635.1 | 359.4 | extracted cell |
 | gm_fb_linearity | % | 0.2099 | 0.3592 | 0.1395 | 0.3066 | 0.06654 | extracted cell |
@@ -162,13 +164,20 @@ The thd and function benches now hold the ADC in track (doc/design_notes.md), so
 doc/sweeps.md and doc/characterisation.md, from commit 6a0363a and e6c6d37, before the chopper
 cells existed.
 
-That CI run took 1440 s of wall time and 91.0 CPU-minutes (`time bash .ci/run` on 8 cores, 90.0 of
-them user time), of which about one went to the package installs, the Python environment and the
-gm/ID tables, so `make check` took about 90 CPU-minutes, at the limit of its budget, and would take
-about 50 minutes of wall time on two cores. A chopped transient costs 83 to 97 CPU-s a tenth of a
-millisecond at tt, at 350 to 600 time steps a CLK period, so chop_function takes about 7 CPU-minutes
-a corner and its rows run at tt alone. The thd bench as it now stands took 53 CPU-s at tt in that
-run; with the ADC clocked, as at commit 08763b2, it costs 2.9 times its figure there (146 against
+That CI run took 1326 s of wall time and 100.4 CPU-minutes (`time bash .ci/run` on 8 cores, 99.3
+of them user time). The clean-clone run of 803550b, the same sign-off without the chopped dip,
+took 1085 s and 78.6 CPU-minutes an hour earlier on the same machine. The benches common to both
+took 30 to 45% longer in the later run (the gain bench 106 against 75 CPU-s at tt), so one run's
+CPU figure on this machine carries that much spread: `make check` took about 78 and 99
+CPU-minutes (one minute goes to the package installs, the Python environment and the gm/ID
+tables), over its 90-minute budget in the slower run, and would take 40 to 50 minutes of wall time
+on two cores. Against the run of a56912d (91.0 CPU-minutes) the operating points that start at
+gmin stepping, the offset, gain, loop and CMRR benches that solve fewer of them and the shorter
+function and chop_function runs pay for chop_function at ss_hot and ff_hot and the chopped dip at
+tt. A chopped transient costs 80 to 97 CPU-s a tenth of a millisecond at tt, at 350 to 600 time
+steps a CLK period, so chop_function takes 250 to 320 CPU-s a corner and its rows run at tt and at
+the corners that bound them. The thd bench as it now stands took 39 to 62 CPU-s at tt in those two
+runs; with the ADC clocked, as at commit 08763b2, it costs 2.9 times its figure there (146 against
 51 CPU-s on one machine). Both cost targets are missed and listed in signoff/pending, with the
 attempts in doc/design_notes.md.
 
