@@ -247,5 +247,5 @@ block rows (``fb_...``, ``rt_...``, ``bias_...``) are the project's own rows in 
      - A missing-edge detector returns the clock and the ripple loop to reset 17 to 30 us after
        the last CLK edge, about four CLK periods.
      - ``chop_missing_edge_min`` and ``chop_missing_edge_max`` at every corner;
-       ``chop_held_offset`` over five mismatch samples at every corner (the fifth draws 0.53 mV
-       of offset at tt); ``chop_stop_offset`` and ``chop_stop_restart`` in ``make chopped``.
+       ``chop_held_offset`` over the nominal circuit and two mismatch samples at every corner
+       (the first draws 1.16 mV of offset at tt, about 2.5 sigma); ``chop_stop_offset`` and ``chop_stop_restart`` in ``make chopped``.

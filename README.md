@@ -170,8 +170,9 @@ took 1085 s and 78.6 CPU-minutes an hour earlier on the same machine. The benche
 took 30 to 45% longer in the later run (the gain bench 106 against 75 CPU-s at tt), so one run's
 CPU figure on this machine carries that much spread: `make check` took about 78 and 99
 CPU-minutes (one minute goes to the package installs, the Python environment and the gm/ID
-tables), over its 90-minute budget in the slower run, and would take 40 to 50 minutes of wall time
-on two cores. Against the run of a56912d (91.0 CPU-minutes) the operating points that start at
+tables), over its 90-minute budget in the slower run. The run of f97458e, with the same sign-off
+as 1a03ee2, took 1163 s and 89.3 CPU-minutes. `make check` would take 40 to 50 minutes of wall
+time on two cores. Against the run of a56912d (91.0 CPU-minutes) the operating points that start at
 gmin stepping, the offset, gain, loop and CMRR benches that solve fewer of them and the shorter
 function and chop_function runs pay for chop_function at ss_hot and ff_hot and the chopped dip at
 tt. A chopped transient costs 80 to 97 CPU-s a tenth of a millisecond at tt, at 350 to 600 time
