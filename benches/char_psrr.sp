@@ -7,8 +7,6 @@ PGA supply rejection at 50 Hz and 1 kHz, codes 0 and 31, referred to the input
 Xdut VDD 0 INP INN OUTP OUTN VOCM IREF G4 G3 G2 G1 G0 CHOP CLK pga
 
 .control
-* The direct Newton attempt from the initial junction voltages never converges for the whole
-* amplifier, so the operating point starts at gmin stepping, with source stepping behind it.
 optran 0 1 1 0 10u 0
 op
 let supply = v(vdd)

@@ -14,8 +14,6 @@ Esweepn INNS INN sweep 0 -0.5
 Xdut VDD 0 INPS INNS OUTP OUTN VOCM IREF G4 G3 G2 G1 G0 CHOP CLK pga
 
 .control
-* The direct Newton attempt from the initial junction voltages never converges for the whole
-* amplifier, so the operating point starts at gmin stepping, with source stepping behind it.
 optran 0 1 1 0 10u 0
 op
 let supply = v(vdd)

@@ -7,8 +7,6 @@ PGA in chopped mode with CLK stopped for 2 ms, high and then low, on one mismatc
 Xdut VDD 0 INP INN OUTP OUTN VOCM IREF G4 G3 G2 G1 G0 CHOP CLK pga
 
 .control
-* The direct Newton attempt from the initial junction voltages never converges for the whole
-* amplifier, so the operating point starts at gmin stepping, with source stepping behind it.
 optran 0 1 1 0 10u 0
 save v(outp) v(outn) v(vocm) v(chop)
 

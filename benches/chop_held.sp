@@ -7,8 +7,6 @@ PGA with CHOP high and CLK held in each level, on mismatch samples: offset with 
 Xdut VDD 0 INP INN OUTP OUTN VOCM IREF G4 G3 G2 G1 G0 CHOP CLK pga
 
 .control
-* The direct Newton attempt from the initial junction voltages never converges for the whole
-* amplifier, so the operating point starts at gmin stepping, with source stepping behind it.
 optran 0 1 1 0 10u 0
 
 * CLK HELD LOW, THEN HIGH

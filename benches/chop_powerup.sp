@@ -7,7 +7,6 @@ PGA start-up in chopped mode, with VDD and IREF ramping from 0 in 100 us and CLK
 Xdut VDD 0 INP INN OUTP OUTN VOCM IREF G4 G3 G2 G1 G0 CHOP CLK pga
 
 .control
-* The run starts from zero supply, where the direct Newton attempt converges at once.
 optran 1 1 1 0 10u 0
 
 save v(outp) v(outn) v(vocm) v(chop)

@@ -10,8 +10,6 @@ Xdut VDD 0 INP INN OUTP OUTN VOCM IREF G4 G3 G2 G1 G0 CHOP CLK pga
 .csparam supply={vdd}
 
 .control
-* The direct Newton attempt from the initial junction voltages never converges for the whole
-* amplifier, so the operating point starts at gmin stepping, with source stepping behind it.
 optran 0 1 1 0 10u 0
 setplot const
 let rejection = vector(2)

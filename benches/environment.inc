@@ -54,6 +54,12 @@ Bclk clk_src 0 v=v(clk_pulse)*v(clk_gate) + {vdd*clk_stop_level}*(1 - v(clk_gate
 Rclk clk_src CLK 1k
 Cclk CLK 0 0.5p
 
+* OPERATING POINT
+* The direct Newton attempt from the kit's initial junction voltages never converges for the whole
+* amplifier, so a deck that starts from the powered amplifier opens its .control with
+* "optran 0 1 1 0 10u 0": gmin stepping, then source stepping, and no transient fallback. A deck that
+* starts from zero supply keeps the direct attempt ("optran 1 1 1 0 10u 0"), which converges there.
+
 * TIME STEPS
 * The kit's transistor model stops ngspice's Newton iteration now and then at a clock edge
 * ("timestep too small"); the model's impact ionisation is what diverges, and once it has, the run

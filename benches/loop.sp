@@ -16,8 +16,6 @@ Iproben 0 OUTN dc 0 ac 0
 .csparam supply={vdd}
 
 .control
-* The direct Newton attempt from the initial junction voltages never converges for the whole
-* amplifier, so the operating point starts at gmin stepping, with source stepping behind it.
 optran 0 1 1 0 10u 0
 setplot const
 let margin_diff = vector(4)

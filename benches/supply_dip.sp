@@ -7,8 +7,6 @@ PGA in continuous mode through a supply dip to 1.8 V for 50 us
 Xdut VDD 0 INP INN OUTP OUTN VOCM IREF G4 G3 G2 G1 G0 CHOP CLK pga
 
 .control
-* The direct Newton attempt from the initial junction voltages never converges for the whole
-* amplifier, so the operating point starts at gmin stepping, with source stepping behind it.
 optran 0 1 1 0 10u 0
 save v(outp) v(outn) v(vocm)
 tran 1u 1.15m 0 5u

@@ -22,8 +22,6 @@ Bbit1 G1 0 i=(v(G1) - {vdd}*((floor((floor(v(code_level) + 1e-6))/2 + 1e-3) - 2*
 Bbit0 G0 0 i=(v(G0) - {vdd}*((floor((floor(v(code_level) + 1e-6))/1 + 1e-3) - 2*floor((floor(v(code_level) + 1e-6))/2 + 1e-3)) + (v(code_level) - floor(v(code_level) + 1e-6))*((floor((floor(v(code_level) + 1e-6) + 1)/1 + 1e-3) - 2*floor((floor(v(code_level) + 1e-6) + 1)/2 + 1e-3)) - (floor((floor(v(code_level) + 1e-6))/1 + 1e-3) - 2*floor((floor(v(code_level) + 1e-6))/2 + 1e-3)))))/1
 
 .control
-* The direct Newton attempt from the initial junction voltages never converges for the whole
-* amplifier, so the operating point starts at gmin stepping, with source stepping behind it.
 optran 0 1 1 0 10u 0
 alter vsigp dc = -0.1m
 dc vcode 0 31 0.05

@@ -8,8 +8,6 @@ Model comparison run of the whole amplifier gain at code 31, chopped and continu
 Xdut VDD 0 INP INN OUTP OUTN VOCM IREF G4 G3 G2 G1 G0 CHOP CLK pga
 
 .control
-* The direct Newton attempt from the initial junction voltages never converges for the whole
-* amplifier, so the operating point starts at gmin stepping, with source stepping behind it.
 optran 0 1 1 0 10u 0
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn)
