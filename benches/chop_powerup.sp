@@ -10,7 +10,7 @@ Xdut VDD 0 INP INN OUTP OUTN VOCM IREF G4 G3 G2 G1 G0 CHOP CLK pga
 optran 1 1 1 0 10u 0
 
 save v(outp) v(outn) v(vocm) v(chop)
-tran 0.1u 0.5m 0 0.2u
+tran 0.1u 0.35m 0 0.2u
 let output = v(outp) - v(outn)
 let common = (v(outp) + v(outn))/2 - v(vocm)
 wrdata chop_settle.txt output common v(chop)

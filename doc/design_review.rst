@@ -212,7 +212,8 @@ block rows (``fb_...``, ``rt_...``, ``bias_...``) are the project's own rows in 
        maximum step of 2 us and the 100 us power-up with 0.5 us, because the phase drivers
        wake at about 0.6 V of supply and a longer step across that stops the run at ff_cold.
      - ``supply_ramp_settle`` and ``supply_dip_settle`` at every corner in CI; the chopped dip
-       (``chop_dip_settle``) at tt in CI and at the other corners in ``make chopped``.
+       (``chop_dip_settle``) and the chopped power-up (``chop_settle_powerup``) at tt in CI and at
+       the other corners in ``make chopped``.
    * - K3
      - Review of the chopped mode as built. The clock's logic was powered only while CHOP was
        high, so its latches woke in an arbitrary state, paired the phases the wrong way round at
@@ -248,4 +249,7 @@ block rows (``fb_...``, ``rt_...``, ``bias_...``) are the project's own rows in 
        the last CLK edge, about four CLK periods.
      - ``chop_missing_edge_min`` and ``chop_missing_edge_max`` at every corner;
        ``chop_held_offset`` over the nominal circuit and two mismatch samples at every corner
-       (the first draws 1.16 mV of offset at tt, about 2.5 sigma); ``chop_stop_offset`` and ``chop_stop_restart`` in ``make chopped``.
+       (the first draws 1.16 mV of offset at tt, about 2.5 sigma); ``chop_stop_offset`` and
+       ``chop_stop_restart`` on the nominal circuit in ``make chopped``, whose bench went to the
+       end at all five corners in design runs once it met the restart with bursts of time points
+       of its own (``doc/design_notes.md``).

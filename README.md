@@ -293,16 +293,16 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on the pending
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/pga.toml | models | Every locked row on the whole amplifier with the extracted core, the model bench with model_gain and model_min_step, the clock's own bench, the supply ramp and dip, the held clock over mismatch, chop_function at tt, ss_hot and ff_hot, the chopped supply dip at tt, and the cmfb_reversed, chop_bottom_phases and bank_group_short faults |
+| signoff/pga.toml | models | Every locked row on the whole amplifier with the extracted core, the model bench with model_gain and model_min_step, the clock's own bench, the supply ramp and dip, the held clock over mismatch, chop_function at tt, ss_hot and ff_hot, the chopped supply dip and power-up at tt, and the cmfb_reversed, chop_bottom_phases and bank_group_short faults |
 | signoff/pga_core.toml | analog | DRC, LVS and extraction of the four blocks and pga_core, one row a cell, and the gm_fb_unit_slip fault |
 | signoff/blocks.toml | models | The project's block rows that read device internals, on the schematics |
 
 The chopped rows of signoff/pga.toml that need a chopped transient run at tt and at the corners
 that bound them, ss_hot (lowest chopped gain) and ff_hot (largest shift), because such a transient
-costs 80 to 100 CPU-s a tenth of a millisecond. The chopped supply dip runs in CI at tt
-alone. sweeps/chopped.toml includes signoff/pga.toml and adds the CLK stop, the chopped power-up
-and the offset, ripple, THD and loop benches, and `make chopped` runs them, with chop_function and
-the chopped dip, at every corner outside CI.
+costs 80 to 100 CPU-s a tenth of a millisecond. The chopped supply dip and the chopped power-up
+run in CI at tt alone. sweeps/chopped.toml includes signoff/pga.toml and adds the CLK stop (12 to 13
+CPU-minutes a corner) and the offset, ripple, THD and loop benches, and `make chopped` runs them,
+with chop_function, the chopped dip and the chopped power-up, at every corner outside CI.
 signoff/pending lists what is left out and why.
 
 `make crossings` and `make mismatch` run the sweeps that are too long for CI, and `make sweeps`

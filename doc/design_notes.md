@@ -334,6 +334,27 @@ return diode. When CLK returns, chopping restarts with PHI1 falling first. Both 
 VSS, so after a supply ramp with CHOP high the clock also stays in reset until CLK has shown both
 levels.
 
+## The clock-stop bench stopped after CLK returned
+
+As committed at 5fd8e8f, chop_clock_stop (`make chopped`) stopped with "timestep too small" at tt
+in both of its runs, 24 us after CLK returned from being held high and 11 us after it returned
+from being held low, at a CLK edge. The board's bursts of time points start on the CLK edges when a
+run starts and drift 5 ns a CLK period, so after the 2 ms stop they sat 2 us from the edges, and a
+restart met its edges as a run without bursts does (see the impact ionisation note). While CLK was
+held they were also nine tenths of the run's time points: 123,517 of 134,405 in the held-high run,
+each burst of 31 points costing about 145 time steps.
+
+The bench now ends the bursts 100 us into each run, long after the missing-edge reset, by altering
+the burst source to a flat level, and starts a second set on the last CLK rising edge before CLK
+returns, so the restart meets its edges as the start of a run does. Design-aid runs at tt that
+restored the first set's drifted bursts at 1.95, 2.0, 2.02 or 2.025 ms, or kept one 4 ns pulse a
+period through the stop, all stopped at the first CLK rising edge after the restart. With the second
+set, both runs went to the end at all five corners on the nominal circuit, the outputs settled
+within 10 us of CLK returning at every corner, and the held-high run at tt took 43,820 time points.
+A run of the bench still costs 12 to 13 CPU-minutes a corner on a loaded machine (695 to 790 CPU-s
+in the design runs), because its 0.4 ms of chopping costs as much as before, so it stays outside CI
+(signoff/pending).
+
 ## The disabled ripple loop left two nodes to its current sources
 
 In reset the ripple loop's correcting pair fed its two drains with nothing but the return sinks,
