@@ -249,7 +249,16 @@ block rows (``fb_...``, ``rt_...``, ``bias_...``) are the project's own rows in 
        the last CLK edge, about four CLK periods.
      - ``chop_missing_edge_min`` and ``chop_missing_edge_max`` at every corner;
        ``chop_held_offset`` over the nominal circuit and two mismatch samples at every corner
-       (the first draws 1.16 mV of offset at tt, about 2.5 sigma); ``chop_stop_offset`` and
-       ``chop_stop_restart`` on the nominal circuit in ``make chopped``, whose bench went to the
-       end at all five corners in design runs once it met the restart with bursts of time points
-       of its own (``doc/design_notes.md``).
+       (the first draws 1.16 mV of offset at tt, about 2.5 sigma); in ``make chopped``,
+       ``chop_stop_restart`` at every corner and ``chop_stop_offset`` on the first two samples at
+       tt, whose bench went to the end in every design run once it met the restart with bursts of
+       time points of its own (``doc/design_notes.md``).
+   * - K7
+     - Review of the chopped mode as built. A 10 uV input offset is 1.1 mV at the outputs, on
+       nodes near 1.65 V, where reltol 1e-4 allows 0.17 mV, so a chopped figure of a few
+       microvolts may be the simulator's.
+     - low
+     - Every chopped bench runs trtol at its default. The first mismatch sample of chop_offset
+       and the nominal chop_function were rerun at tt with reltol 1e-5.
+     - The comparison in ``doc/design_notes.md`` (section "Accuracy of the chopped figures"):
+       offset and ripple within 0.003 uV, gain shift within 0.0001 dB.

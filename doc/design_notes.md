@@ -351,9 +351,10 @@ restored the first set's drifted bursts at 1.95, 2.0, 2.02 or 2.025 ms, or kept 
 period through the stop, all stopped at the first CLK rising edge after the restart. With the second
 set, both runs went to the end at all five corners on the nominal circuit, the outputs settled
 within 10 us of CLK returning at every corner, and the held-high run at tt took 43,820 time points.
-A run of the bench still costs 12 to 13 CPU-minutes a corner on a loaded machine (695 to 790 CPU-s
-in the design runs), because its 0.4 ms of chopping costs as much as before, so it stays outside CI
-(signoff/pending).
+On the first two mismatch samples at tt the held offset was 1.16 and 0.39 mV and the outputs settled
+within 40 and 20 us. A run of the bench still costs 12 to 13 CPU-minutes a corner on a loaded machine
+(695 to 790 CPU-s in the design runs), because its 0.4 ms of chopping costs as much as before, so it
+stays outside CI (signoff/pending).
 
 ## The disabled ripple loop left two nodes to its current sources
 
@@ -458,6 +459,47 @@ None reaches 10 of 10, so the chopped runs keep reltol 1e-4 and the drifting bur
 stays about 83 CPU-s a tenth of a millisecond (signoff/pending). The chopped rows run at tt and at
 the corners that bound them in the design runs of ba23cc3: ss_hot has the lowest gain at code 31
 (38.97 dB) and ff_hot the largest shift (0.37 dB).
+
+A fifth attempt measured where a chopped run's time goes, in design-aid runs of chop_function's
+chopped part at tt. Over its first 40 us of chopping, the committed run took 5,237 time steps and
+19,199 Newton iterations, and 3,224 steps without the bursts. With ideal phase sources in place of
+the clock it took 3,891 steps, 1,747 without the bursts and 1,047 at reltol 1e-3, so the clock's
+logic nearly doubles the steps. Over the whole 0.31 ms the bursts are 40% of the time steps (39,376
+against 23,732 with one 4 ns pulse a period instead) but only 20% of the CPU (340 against 270
+CPU-s), because a step inside a burst needs few iterations. Three changes were tried, each at the
+five corners and two CLK phases:
+
+| Change | Runs to the end |
+|---|---|
+| one 4 ns pulse a period in place of the bursts | 7 of 10, ff_cold and one tt run stopped at 156.25 us |
+| trtol = 50 (27,500 to 28,000 steps where it ran) | 6 of 10, tt stopped at 71 and 136 us, ff_cold at 5 us |
+| the divider on a supply one NMOS threshold below VDD, clock bench at reltol 1e-3 | 7 of 10, and the phases lost their order |
+
+None is robust, so the chopped benches stay as they were and the cost target stays in
+signoff/pending.
+
+## Accuracy of the chopped figures
+
+A chopped offset of 10 uV is 1.1 mV at the outputs at code 31, on nodes near 1.65 V, where reltol
+1e-4 allows about 0.17 mV a node. We reran two chopped runs at tt with reltol 1e-5, trtol at its
+default in both, as in every chopped bench: chop_offset on the first fixed-seed mismatch sample
+(CLK at 45/55) and chop_function on the nominal circuit. The runs at 1e-4 are `signoff sim` runs of
+commit 59a2537 and the clean-clone CI run of 5fd8e8f, and the same decks were run with the option
+changed, on the schematic clock, ripple loop and choppers and the extracted core.
+
+| Figure | reltol 1e-4 | reltol 1e-5 |
+|---|---|---|
+| Chopped offset, sample 1 | -15.746 uV | -15.748 uV |
+| Ripple at f_ch, sample 1 | 2.226 uV | 2.229 uV |
+| Input current, sample 1 | 0.188 nA | 0.115 nA |
+| Chopped gain at code 31, nominal | 40.3498 dB | 40.3500 dB |
+| Gain shift against continuous mode, nominal | 0.31038 dB | 0.31031 dB |
+
+Offset and ripple agree within 0.003 uV and the gain shift within 0.0001 dB, against 2 uV and
+0.02 dB, so the chopped figures at reltol 1e-4 stand. The input current moves by 0.07 nA, which is
+small against its 2 nA limit. The tighter runs took 682 and 649 CPU-s. The nominal circuit itself
+reads -13.1 uV of chopped offset, and the first two samples -15.7 and -14.4 uV, so at tt the chopped
+offset is mostly systematic.
 
 ## Operating points without the direct Newton attempt
 
