@@ -10,7 +10,10 @@ Xdut VDD 0 INP INN OUTP OUTN VOCM IREF G4 G3 G2 G1 G0 CHOP CLK pga
 optran 1 1 1 0 10u 0
 
 save v(outp) v(outn) v(vocm) v(chop)
-tran 0.1u 0.35m 0 0.2u
+
+* RAMP AND SETTLING
+* A 0.2 us step across the clock logic's wake-up stopped the run at ff_cold, 24 us into the ramp.
+tran 0.1u 0.35m 0 0.1u
 let output = v(outp) - v(outn)
 let common = (v(outp) + v(outn))/2 - v(vocm)
 wrdata chop_settle.txt output common v(chop)

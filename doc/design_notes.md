@@ -356,6 +356,15 @@ within 40 and 20 us. A run of the bench still costs 12 to 13 CPU-minutes a corne
 (695 to 790 CPU-s in the design runs), because its 0.4 ms of chopping costs as much as before, so it
 stays outside CI (signoff/pending).
 
+## The chopped power-up stopped at ff_cold
+
+With a maximum step of 0.2 us, chop_powerup stopped with "timestep too small" at ff_cold 23.9 us
+into its 100 us ramp, at about 0.86 V of supply, as the clock's logic woke; tt, ss_cold, ss_hot and
+ff_hot ran (`signoff sim` run of fd3c4b1). With 50 ns it stopped at the same time. With 0.1 us it
+ran to the end at all five corners and settled in 140, 150, 120, 120 and 100 us (tt, ss_cold,
+ss_hot, ff_cold, ff_hot) in design runs of the same netlist, at 330 to 400 CPU-s a run, so the
+bench now uses 0.1 us.
+
 ## The disabled ripple loop left two nodes to its current sources
 
 In reset the ripple loop's correcting pair fed its two drains with nothing but the return sinks,
