@@ -253,6 +253,16 @@ block rows (``fb_...``, ``rt_...``, ``bias_...``) are the project's own rows in 
        ``chop_stop_restart`` at every corner and ``chop_stop_offset`` on the first two samples at
        tt, whose bench went to the end in every design run once it met the restart with bursts of
        time points of its own (``doc/design_notes.md``).
+   * - K6
+     - Review of the chopped mode as built. The ADC's kick at each track edge is read by the
+       ripple loop as ripple, and every chopped bench held the ADC in track, so none saw it.
+     - low
+     - A rule for the ADC: clocked from CLK, sampling in the middle of a chopping phase, where
+       the sample error at full scale is +13 to -7 uV at the input against -63 uV at the
+       board's timing.
+     - ``chop_adc`` at tt in ``make chopped`` (chopping's share of the ripple 18.3 uV with the
+       ADC clocked against 2.47 uV in track, gain error -0.162 dB against -0.157 dB) and its
+       design-aid runs, in ``doc/design_notes.md``.
    * - K7
      - Review of the chopped mode as built. A 10 uV input offset is 1.1 mV at the outputs, on
        nodes near 1.65 V, where reltol 1e-4 allows 0.17 mV, so a chopped figure of a few

@@ -62,6 +62,14 @@ returns after a stop and after a supply ramp with CHOP high. A CLK that stops in
 therefore returns the amplifier to its continuous operation within about four CLK periods, and
 the ripple loop cannot integrate its own mismatch while no edges arrive.
 
+In chopped mode the ADC should be clocked from CLK and sample in the middle of a chopping phase,
+at a CLK falling edge when CLK runs at 50% (2.3 to 2.7 us after a CLK rising edge at 200 kHz). The
+outputs carry a small sawtooth at the chopping frequency, and the ripple loop answers the ADC's
+kicks, so the sampled value depends on where in the phase it is taken: at full scale and tt the
+sample error runs from +59 uV (0.2 us after a rising edge) to -98 uV (4.8 us) at the input, and
+is +13 and -7 uV at 2.3 and 2.7 us (chop_adc and its design-aid runs, doc/design_notes.md). An ADC
+clock not derived from CLK walks its samples through that whole spread.
+
 | Cell | File | Drawn |
 |---|---|---|
 | chopper | circuits/chopper.spice | as CH_bot and CH_top inside rt_stage; CH_in and CH_fb are schematics |
@@ -301,8 +309,9 @@ The chopped rows of signoff/pga.toml that need a chopped transient run at tt and
 that bound them, ss_hot (lowest chopped gain) and ff_hot (largest shift), because such a transient
 costs 80 to 100 CPU-s a tenth of a millisecond. The chopped supply dip and the chopped power-up
 run in CI at tt alone. sweeps/chopped.toml includes signoff/pga.toml and adds the CLK stop (12 to 13
-CPU-minutes a corner) and the offset, ripple, THD and loop benches, and `make chopped` runs them,
-with chop_function, the chopped dip and the chopped power-up, at every corner outside CI.
+CPU-minutes a corner), the offset, ripple, THD and loop benches and the full-scale bench with the
+ADC clocked. `make chopped` runs them, with chop_function, the chopped dip and the chopped
+power-up, at every corner outside CI.
 signoff/pending lists what is left out and why.
 
 `make crossings` and `make mismatch` run the sweeps that are too long for CI, and `make sweeps`

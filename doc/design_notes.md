@@ -334,6 +334,44 @@ return diode. When CLK returns, chopping restarts with PHI1 falling first. Both 
 VSS, so after a supply ramp with CHOP high the clock also stays in reset until CLK has shown both
 levels.
 
+## The ripple loop reads the ADC's kicks
+
+chop_adc runs the chopped amplifier at full scale with the ADC clocked at 20 kHz, as on the board
+(0.76 Vpp at code 31, a 20 kHz input that peaks at every track edge, so each kick draws near
+full-scale charge of one sign). It ran at tt on the nominal circuit, extracted core with the clock,
+choppers and ripple loop as schematics, in a `signoff sim` run of the bench as committed. The gain
+error is taken against continuous mode with the ADC clocked, so the kicks' own share cancels.
+
+| Figure | ADC clocked | ADC in track |
+|---|---|---|
+| Chopped gain at 20 kHz | 39.568 dB | 39.590 dB |
+| Gain error against continuous mode | -0.162 dB | -0.157 dB |
+| Ripple at f_ch, input-referred | 11.4 uV | 2.47 uV |
+| Chopping's share of that ripple | 18.3 uV | 2.47 uV |
+| Sample error at the board's sampling instant, input-referred | -66.2 uV | -38.3 uV |
+
+The kicks move the chopped gain by 0.005 dB, but the ripple loop settles its integrator 4 to 8 mV
+away from its value with the ADC in track, to null the kicks' own component at f_ch, and chopping's
+share of the ripple rises to 18.3 uV, above the 10 uV that chop_ripple allows with the ADC in track.
+What the ADC sees is the output at its sampling instant. Design-aid runs that moved both ADC edges
+through the chopping phase gave these sample errors at the input:
+
+| ADC edges after a CLK rising edge | Ripple at f_ch | Sample error |
+|---|---|---|
+| 0.2 us | 23.2 uV | +59 uV |
+| 1.25 us | 16.4 uV | +56 uV |
+| 2.3 us | 6.9 uV | +13 uV |
+| 2.7 us | 4.0 uV | -7 uV |
+| 3.71 us (about the board's timing) | 11.4 uV | -63 uV |
+| 4.8 us | 17.0 uV | -98 uV |
+
+With the ADC in track the sampled gain moves from -0.58 dB to -0.24 dB across a phase (CH_fb's
+sawtooth), and only in the middle of the phase does it equal the period's mean. So the ADC is to be
+clocked from CLK (CLK/10 at 200 kHz) and to sample in the middle of a chopping phase. The rule is in
+the README and waits for the datasheet's chopped-mode column (signoff/pending). The sample errors of
+the second table come from a least-squares fit, so they differ slightly from the bench's own figure
+at the board's timing.
+
 ## The clock-stop bench stopped after CLK returned
 
 As committed at 5fd8e8f, chop_clock_stop (`make chopped`) stopped with "timestep too small" at tt
