@@ -103,6 +103,7 @@ CHARACTERISE := build/characterise
 TEMPERATURES := tt_minus40,tt_minus15,tt_0,tt,tt_50,tt_75,tt_100,tt_125
 LOCKED := tt,ss_cold,ss_hot,ff_cold,ff_hot
 CHARACTERISE_SIM := signoff sim sweeps/characterise.toml
+CHOP_CLOCKS := 200k,400k,600k,800k
 
 characterise: extracted
 	rm -rf $(CHARACTERISE)
@@ -118,6 +119,7 @@ characterise: extracted
 	$(CHARACTERISE_SIM) char_adc_kick --corner $(LOCKED) -j $(JOBS) --out $(CHARACTERISE)/adc_kick | tee $(CHARACTERISE)/adc_kick.txt; echo $$? > $(CHARACTERISE)/adc_kick.status
 	$(CHARACTERISE_SIM) model --corner $(LOCKED) -j $(JOBS) --out $(CHARACTERISE)/model | tee $(CHARACTERISE)/model.txt; echo $$? > $(CHARACTERISE)/model.status
 	$(CHARACTERISE_SIM) char_iref --corner $(LOCKED) -j $(JOBS) --out $(CHARACTERISE)/iref | tee $(CHARACTERISE)/iref.txt; echo $$? > $(CHARACTERISE)/iref.status
+	$(CHARACTERISE_SIM) char_chop_frequency --corner tt --at clk_freq=$(CHOP_CLOCKS) --samples 2 -j $(JOBS) --out $(CHARACTERISE)/chop_frequency | tee $(CHARACTERISE)/chop_frequency.txt; echo $$? > $(CHARACTERISE)/chop_frequency.status
 	$(PY) doc/characterise.py $(CHARACTERISE) --commit $$(git describe --always --dirty) --jobs $(JOBS) \
 	    --plots doc/plots --output doc/characterisation.md
 
@@ -136,7 +138,7 @@ datasheet: venv
 	    --plots doc/plots --picture doc/pga_core.png --output doc/datasheet.md
 
 # CHOPPED MODE OUTSIDE CI
-CHOPPED_BENCHES := chop_function chop_supply_dip chop_clock_stop chop_powerup chop_thd chop_loop model_chop
+CHOPPED_BENCHES := chop_function chop_supply_dip chop_clock_stop chop_powerup chop_thd chop_loop chop_adc model_chop
 
 chopped: extracted
 	mkdir -p build/sweeps

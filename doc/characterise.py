@@ -26,6 +26,8 @@ MODEL_COLUMNS = ["frequency_hz", "input_nv", "gm_in_nv", "gm_fb_nv", "rt_stage_n
 IREF_CODES = [0, 31]
 IREF_PERCENTS = [90, 100, 110]
 MODEL_BAND_AGREEMENT = 0.01  # the model's printed band noise against the integral of its own spectrum
+CHOP_CLOCKS_KHZ = [200, 400, 600, 800]
+CHOP_SAMPLES = 2
 
 # RUNS
 # run folder: (bench, corners, samples, figures that every corner or sample must print)
@@ -45,23 +47,45 @@ RUNS = {
     "model": ("model", CORNERS, 0, ["model_noise_lf_nv_rms", "model_noise_lf_uvpp", "model_bw_khz"]),
     "iref": ("char_iref", CORNERS, 0, [f"iref_{name}_code{code}_{percent}pct_{unit}" for code in IREF_CODES
                                        for percent in IREF_PERCENTS for name, unit in (("gain", "db"), ("bw", "khz"))]),
+    "chop_frequency": ("char_chop_frequency", ["tt"], CHOP_SAMPLES, ["chop_khz", "gain_chopped_db", "gain_continuous_db",
+                                                                      "gain_shift_db", "ripple_uv", "vos_uv", "bias_p_na",
+                                                                      "bias_n_na"]),
 }
+# run folder: (parameter, values) of the run's --at sweep
+SWEPT = {"chop_frequency": ("clk_freq", [f"{khz}k" for khz in CHOP_CLOCKS_KHZ])}
 BLOCKS = ["gm_in", "gm_fb", "rt_stage", "cmfb"]
 
 TROUBLE = re.compile(r"\berrors?\b|exited with|no line|time-?out|timed out", re.I)
+STOP = re.compile(r"timestep too small|\berror\b|fatal|aborted", re.I)
+STOP_TIME = re.compile(r"time\s*=\s*([-+0-9.eE]+)")
 
 
 def command(run, root, jobs):
     bench, corners, samples, _ = RUNS[run]
     text = f"signoff sim {CONFIG} {bench} --corner {','.join(corners)}"
+    if run in SWEPT:
+        parameter, values = SWEPT[run]
+        text += f" --at {parameter}={','.join(values)}"
     text += f" --samples {samples}" if samples else ""
     return text + f" -j {jobs} --out {root}/{run}"
 
 
+def point_names(run):
+    """The folder names that signoff sim gives the corners, swept values and samples of a run."""
+    _, corners, samples, _ = RUNS[run]
+    parameter, values = SWEPT.get(run, (None, [None]))
+    names = []
+    for corner in corners:
+        for value in values:
+            name = corner if value is None else f"{corner}_{parameter}_{value}"
+            names += [f"{name}_sample_{index}" for index in range(1, samples + 1)] if samples else [name]
+    return names
+
+
 def collect(root, run):
     """Figures of each corner or sample of a run, and the figures that each one lacks."""
-    bench, corners, samples, expected = RUNS[run]
-    names = [f"{corner}_sample_{index}" for corner in corners for index in range(1, samples + 1)] if samples else corners
+    bench, _, _, expected = RUNS[run]
+    names = point_names(run)
     results, missing = {}, {}
     for name in names:
         figures = printed_figures(Path(root, run, "spec", bench, name))
@@ -89,6 +113,21 @@ def run_status(root, run):
         netlist = "extracted core"
     trouble = [line.strip() for line in text.splitlines() if TROUBLE.search(line)]
     return status, netlist, trouble
+
+
+def stop_reason(folder):
+    """Why a run printed no figures: the time and line at which ngspice stopped, from its log."""
+    log = Path(folder, "run.log")
+    if not log.is_file():
+        return "not run, no run.log"
+    lines = [line.strip() for line in log.read_text(errors="replace").splitlines() if STOP.search(line)]
+    if not lines:
+        return "no figures and no error in run.log"
+    time = STOP_TIME.search(lines[0])
+    try:
+        return f"stopped at {1e6 * float(time[1]):.2f} us, {lines[0]}" if time else lines[0]
+    except ValueError:
+        return lines[0]
 
 
 def worst_sample(values):
@@ -432,6 +471,53 @@ def adc_kick_section(root, problems):
         "and dip_mv.\n"])
 
 
+def chop_frequency_section(root, problems):
+    run = "chop_frequency"
+    bench, _, samples, expected = RUNS[run]
+    results, missing = collect(root, run)
+    columns = ["gain_chopped_db", "gain_continuous_db", "gain_shift_db", "ripple_uv", "vos_uv", "bias_p_na", "bias_n_na"]
+    lines = ["| Chopping (kHz) | CLK (kHz) | Sample | Chopped gain (dB) | Continuous gain (dB) | Gain shift (dB) | "
+             "Ripple (uV) | Offset (uV) | INP current (nA) | INN current (nA) |", "|---" * 10 + "|"]
+    failures = []
+    for clock in CHOP_CLOCKS_KHZ:
+        for index in range(1, samples + 1):
+            name = f"tt_clk_freq_{clock}k_sample_{index}"
+            figures = results[name]
+            if len(missing.get(name, [])) == len(expected):
+                reason = stop_reason(Path(root, run, "spec", bench, name))
+                failures.append(f"- {clock / 2:g} kHz, sample {index}: {reason}")
+                problems.append(f"{run} {name}: {reason}")
+                cells = ["failed"] * len(columns)
+            else:
+                cells = [cell(figures, column, 5 if column.endswith("_db") else 4) for column in columns]
+                printed = figures.get("chop_khz")
+                if printed is not None and abs(printed - clock / 2) > 1e-6 * clock:
+                    problems.append(f"{run} {name}: the deck chopped at {printed:g} kHz, not {clock / 2:g} kHz")
+            lines.append(f"| {clock / 2:g} | {clock} | {index} | " + " | ".join(cells) + " |")
+    text = ["## Chopping frequency\n",
+            f"CLK was run at {', '.join(str(clock) for clock in CHOP_CLOCKS_KHZ[:-1])} and {CHOP_CLOCKS_KHZ[-1]} kHz at "
+            "50/50, so the amplifier chopped at half that, at code 31 at tt with the ADC input held in track. The "
+            "offset comes from mismatch, so every run is one of the first two fixed-seed mismatch samples, and each "
+            "sample is the same draw at every frequency. A 10 kHz differential signal of 2 mV peak drives the "
+            "bridge. Each run starts from the continuous operating point, CHOP rises at 5 us, and every figure is "
+            "taken from 160 to 260 us, which is one signal period and 10 to 40 whole chopping periods. The window "
+            "starts 155 us after CHOP rises because the ripple loop of a mismatch sample is still nulling the "
+            "ripple 55 us after it.\n",
+            "The gain is the ratio of the 10 kHz components of the differential output and input, and the shift is "
+            "the chopped gain less that of a continuous run of the same sample over the same window. The offset is "
+            "the mean of the differential output and the ripple the peak of its component at the chopping "
+            "frequency, both divided by the continuous gain at 10 Hz. The input current of each pin is its mean "
+            "over the window, positive out of the pin. The chopper, the clock and the ripple loop are simulated "
+            "from their schematics, and the core from its extraction.\n",
+            "\n".join(lines) + "\n"]
+    if failures:
+        text.append("These runs printed no figures.\n\n" + "\n".join(failures) + "\n")
+    text.append("The chopped offset bench of the sign-off runs CLK at 45/55 with no signal and takes its figures "
+                "from 150 to 350 us. Each run's log is run.log in its folder "
+                "(build/characterise/chop_frequency/spec/char_chop_frequency/tt_clk_freq_CLOCK_sample_N).\n")
+    return "\n".join(text)
+
+
 # PLOTS
 
 def plot_gain_temperature(rows, folder, link, problems):
@@ -533,6 +619,7 @@ def document(root, commit, jobs, plots):
         adc_kick_section(root, problems),
         iref_section(root, problems),
         noise_section(root, plots, problems),
+        chop_frequency_section(root, problems),
     ]
     runs = runs_section(root, jobs, problems)
     source = f"commit {commit[:-6]} with changes not yet committed" if commit.endswith("-dirty") else f"commit {commit}"
@@ -548,7 +635,7 @@ def document(root, commit, jobs, plots):
             "with gain_bias as a schematic, in every run whose netlist column says extracted core. The model "
             "figures come from the model run, which fits its parameters to runs of gm_in, gm_fb, rt_stage and cmfb "
             "from their schematics. The corners are the locked five unless a section says otherwise, and mismatch "
-            "was applied in the supply-rejection run alone.\n",
+            "was applied in the supply-rejection run and the chopping-frequency sweep alone.\n",
             "Each output is loaded by 10 pF and by the ADC's 2 pF sampling capacitor. The ADC is clocked in the "
             "sampling-kick run alone. In every other run the capacitor is held in track, through conductances in "
             ".ac and .noise, so it loads the outputs in every analysis.\n"]

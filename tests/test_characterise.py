@@ -609,3 +609,40 @@ def test_iref_table_marks_a_missing_figure(tmp_path):
     write_run(tmp_path, "iref", "tt", iref_log({(0, 90): 19.9}, {}))
     row = next(line for line in characterise.iref_section(tmp_path, []).splitlines() if line.startswith("| tt |"))
     assert row.count("missing") == 6
+
+
+# CHOPPING FREQUENCY
+
+def chop_log(chop_khz, shift=-0.3):
+    return (f"chop_khz = {chop_khz}\ngain_chopped_db = {40.4 + shift}\ngain_continuous_db = 40.4\n"
+            f"gain_shift_db = {shift}\nripple_uv = 2.2\nvos_uv = -1.5\nbias_p_na = 0.14\nbias_n_na = -0.12\n")
+
+
+def test_chop_frequency_command_sweeps_the_clock_over_samples(tmp_path):
+    text = characterise.command("chop_frequency", tmp_path, 2)
+    assert "char_chop_frequency --corner tt --at clk_freq=200k,400k,600k,800k --samples 2 -j 2" in text
+    assert characterise.point_names("chop_frequency")[:3] == ["tt_clk_freq_200k_sample_1", "tt_clk_freq_200k_sample_2",
+                                                              "tt_clk_freq_400k_sample_1"]
+    assert characterise.point_names("overload") == characterise.CORNERS
+
+
+def test_chop_frequency_lists_a_stopped_run_as_failed(tmp_path):
+    write_run(tmp_path, "chop_frequency", "tt_clk_freq_200k_sample_1", chop_log(100))
+    write_run(tmp_path, "chop_frequency", "tt_clk_freq_800k_sample_2",
+              "doAnalyses: TRAN:  Timestep too small; time = 8.71234e-05, timestep = 6.25e-19: trouble with node \"iref\"\n")
+    problems = []
+    text = characterise.chop_frequency_section(tmp_path, problems)
+    rows = {line.split(" | ")[0] + " " + line.split(" | ")[2]: line for line in text.splitlines() if line.startswith("| ")}
+    assert rows["| 100 1"].split(" | ")[3:6] == ["40.1", "40.4", "-0.3"]
+    assert rows["| 400 2"].count("failed") == 7
+    assert rows["| 200 1"].count("failed") == 7
+    assert "- 400 kHz, sample 2: stopped at 87.12 us, doAnalyses: TRAN:  Timestep too small" in text
+    assert "- 200 kHz, sample 1: not run, no run.log" in text
+    assert len(problems) == 7
+
+
+def test_chop_frequency_checks_the_clock_that_reached_the_deck(tmp_path):
+    write_run(tmp_path, "chop_frequency", "tt_clk_freq_400k_sample_1", chop_log(100))
+    problems = []
+    characterise.chop_frequency_section(tmp_path, problems)
+    assert any("chopped at 100 kHz, not 200 kHz" in problem for problem in problems)

@@ -169,8 +169,8 @@ The thd and function benches now hold the ADC in track (doc/design_notes.md), so
 1.5 dB worse than with the ADC clocked (-66.2 against -67.3 dB at ss_cold) and the transient gain
 0.07 dB higher. The offset sigma of 30 samples reads 0.40 mV against 0.34 mV in the run of
 3fe7328, because the new clock changes which draw each seed gives. Runs outside CI are recorded in
-doc/sweeps.md and doc/characterisation.md, from commit 6a0363a and e6c6d37, before the chopper
-cells existed.
+doc/sweeps.md, from commit 6a0363a before the chopper cells existed, and doc/characterisation.md,
+from commit a15c810 with the chopping-frequency sweep that the next commit adds.
 
 That CI run took 1326 s of wall time and 100.4 CPU-minutes (`time bash .ci/run` on 8 cores, 99.3
 of them user time). The clean-clone run of 803550b, the same sign-off without the chopped dip,
@@ -318,8 +318,9 @@ signoff/pending lists what is left out and why.
 writes doc/sweeps.md from them. Both together took 7 min 55 s of wall time and 29 CPU-minutes with
 JOBS=4 on 8 cores. `make characterise` runs the characterisation (gain over temperature, linear
 range, supply rejection, frequency response, code change, overload, ADC kick, IREF and noise, with
-the model at the five corners) and writes doc/characterisation.md, in 2 min 52 s and 10
-CPU-minutes with JOBS=6. `make datasheet RUN="..."` writes doc/datasheet.md and its plots from a
+the model at the five corners, and the chopping frequency from 100 to 400 kHz) and writes
+doc/characterisation.md. Before the chopper cells it took 2 min 52 s and 10 CPU-minutes with
+JOBS=6; the chopping-frequency sweep alone now takes about 97 CPU-minutes, 49 minutes with JOBS=2. `make datasheet RUN="..."` writes doc/datasheet.md and its plots from a
 sign-off run in build/signoff, the characterisation and the mismatch sweep.
 
 ## Layout of the repository

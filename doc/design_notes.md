@@ -372,6 +372,16 @@ the README and waits for the datasheet's chopped-mode column (signoff/pending). 
 the second table come from a least-squares fit, so they differ slightly from the bench's own figure
 at the board's timing.
 
+## The chopped ripple read high 55 us after CHOP rose
+
+The first chopping-frequency sweep took its figures from 60 to 160 us, 55 us after CHOP rose, as
+chop_function does, and read 3.2 to 16.6 uV of ripple on the first two mismatch samples. A rerun of
+the first sample at 100 kHz read 5.26 uV there and 2.20 uV from 160 to 260 us, while its offset
+(-16.0 against -15.7 uV), gain shift (-0.314 dB in both) and input current agreed within 2%. The
+ripple loop of a mismatch sample is still nulling its ripple 55 us after CHOP rises, so the sweep
+now takes its figures from 160 to 260 us. chop_offset takes its own from 150 to 350 us, and
+chop_function's ripple figure, from its earlier window, is not a row.
+
 ## The clock-stop bench stopped after CLK returned
 
 As committed at 5fd8e8f, chop_clock_stop (`make chopped`) stopped with "timestep too small" at tt
