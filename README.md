@@ -91,10 +91,10 @@ clock not derived from CLK walks its samples through that whole spread.
 ## Results
 
 The table below was made by `doc/results_table.py` from the `spec/values.csv` files of the
-clean-clone CI run of commit 1a03ee2 (2026-12-20, `.ci/run`, SIGNOFF PASS for all three
+clean-clone CI run of commit 57e4ad2 (2026-12-21, `.ci/run`, SIGNOFF PASS for all three
 configurations). Rows up to model_gain, and the supply and held-clock rows, ran in continuous
-mode with CHOP low or with CLK held; chop_gain_top, chop_gain_bound, chop_gain_shift, chop_idd and
-chop_dip_settle ran chopping at 100 kHz.
+mode with CHOP low or with CLK held; chop_gain_top, chop_gain_bound, chop_gain_shift, chop_idd,
+chop_dip_settle and chop_settle_powerup ran chopping at 100 kHz.
 
 - Rows marked "extracted core" simulate the whole amplifier with the drawn core (gm_in, gm_fb,
   rt_stage, cmfb and the straps between them) from its extraction, with parallel fingers merged,
@@ -150,6 +150,7 @@ rows, and the cell and block rows) are design targets.
 | chop_gain_shift | dB | 0.3104 |  | 0.3474 |  | 0.3669 | extracted core |
 | chop_idd | uA | 152.4 |  |  |  |  | extracted core |
 | chop_dip_settle | us | 20 |  |  |  |  | extracted core |
+| chop_settle_powerup | us | 140 |  |  |  |  | extracted core |
 | model_min_step | dB | 0.2594 | 0.2582 | 0.2621 | 0.2583 | 0.2623 | model |
 | gm_in_transconductance | uS | 486.6 | 620.1 | 352.3 | 635.1 | 359.4 | extracted cell |
 | gm_fb_linearity | % | 0.2099 | 0.3592 | 0.1395 | 0.3066 | 0.06654 | extracted cell |
@@ -172,23 +173,18 @@ The thd and function benches now hold the ADC in track (doc/design_notes.md), so
 doc/sweeps.md, from commit 6a0363a before the chopper cells existed, and doc/characterisation.md,
 from commit a15c810 with the chopping-frequency sweep that the next commit adds.
 
-That CI run took 1326 s of wall time and 100.4 CPU-minutes (`time bash .ci/run` on 8 cores, 99.3
-of them user time). The clean-clone run of 803550b, the same sign-off without the chopped dip,
-took 1085 s and 78.6 CPU-minutes an hour earlier on the same machine. The benches common to both
-took 30 to 45% longer in the later run (the gain bench 106 against 75 CPU-s at tt), so one run's
-CPU figure on this machine carries that much spread: `make check` took about 78 and 99
-CPU-minutes (one minute goes to the package installs, the Python environment and the gm/ID
-tables), over its 90-minute budget in the slower run. The run of f97458e, with the same sign-off
-as 1a03ee2, took 1163 s and 89.3 CPU-minutes. `make check` would take 40 to 50 minutes of wall
-time on two cores. Against the run of a56912d (91.0 CPU-minutes) the operating points that start at
-gmin stepping, the offset, gain, loop and CMRR benches that solve fewer of them and the shorter
-function and chop_function runs pay for chop_function at ss_hot and ff_hot and the chopped dip at
-tt. A chopped transient costs 80 to 97 CPU-s a tenth of a millisecond at tt, at 350 to 600 time
-steps a CLK period, so chop_function takes 250 to 320 CPU-s a corner and its rows run at tt and at
-the corners that bound them. The thd bench as it now stands took 39 to 62 CPU-s at tt in those two
-runs; with the ADC clocked, as at commit 08763b2, it costs 2.9 times its figure there (146 against
-51 CPU-s on one machine). Both cost targets are missed and listed in signoff/pending, with the
-attempts in doc/design_notes.md.
+That CI run took 1371 s of wall time and 111.0 CPU-minutes (`time bash .ci/run` on 8 cores, 110.0
+of them user time), over the 90-minute budget (signoff/pending), so `make check` would take about
+an hour of wall time on two cores. The chopped power-up at tt, new in CI, took 6.8 CPU-minutes. One
+run's CPU figure on this machine carries 30 to 45% of spread: the same sign-off without the
+power-up took 100.4 CPU-minutes at 1a03ee2, 89.3 at f97458e and 99.7 at 5fd8e8f, and chop_function's
+three corners took 19.8 CPU-minutes in this run against 15.2 in that of 5fd8e8f. A chopped transient
+costs 80 to 100 CPU-s a tenth of a millisecond at tt, at 350 to 600 time steps a CLK period, so
+chop_function takes 250 to 400 CPU-s a corner and the chopped rows run at tt and at the corners
+that bound them. The thd bench as it now stands took 39 to 62 CPU-s at tt in these runs; with the
+ADC clocked, as at commit 08763b2, it costs 2.9 times its figure there (146 against 51 CPU-s on one
+machine). Both cost targets are missed and listed in signoff/pending, with the attempts in
+doc/design_notes.md.
 
 ## Model
 
