@@ -30,6 +30,8 @@ from model.runs import RunError  # noqa: E402
 CONFIGURATIONS = ["pga", "pga_core", "blocks"]
 BLOCKS = ["gm_in", "gm_fb", "rt_stage", "cmfb"]
 DEVICE_BLOCKS = {"xin": "gm_in", "xfb": "gm_fb", "xrt": "rt_stage", "xcm": "cmfb", "xbias": "gain_bias"}
+# Benches of signoff/pga.toml that hold one block alone, not the whole amplifier, and what they simulate.
+BLOCK_BENCHES = {"chop_clock_block": "clock schematic"}
 FULL_SCALE_PEAK = 0.4  # differential output, V
 TOP_CODE = 31
 NOISE_CORNER = "ss_hot"
@@ -66,8 +68,28 @@ def spice_number(text):
     return float(match[1]) * SUFFIXES.get(match[2], 1.0)
 
 
-def board(path):
-    """Sources, loads and the ADC clock of the benches' board around the pins."""
+def deck_parameters(path):
+    """The .param values of a bench deck by name, as text."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    lines = [line[len(".param"):] for line in path.read_text().splitlines() if line.lower().startswith(".param")]
+    return dict(re.findall(r"(\w+)\s*=\s*(\S+)", " ".join(lines)))
+
+
+def deck_value(text, parameters, where):
+    """A board value as a number, or the deck parameter that it names in braces."""
+    match = re.fullmatch(r"\{(\w+)\}", text.strip())
+    if match:
+        if match[1] not in parameters:
+            raise DatasheetError(f"{where}: {text} is not a parameter of the deck")
+        text = parameters[match[1]]
+    return spice_number(text)
+
+
+def board(path, ramp_deck, chop_deck):
+    """Sources, loads, the ADC clock and the mode pins of the benches' board around the pins, with the
+    supply ramp of ramp_deck's parameters and the chopping clock of chop_deck's."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path}: no such file")
@@ -81,10 +103,11 @@ def board(path):
     pulse = re.search(r"^Vadc\s.*?pulse\((.*)\)\s*$", text, re.M | re.I)
     switch = re.search(r"^\.param\s+adc_switch_ohm\s*=\s*(\S+)", text, re.M | re.I)
     ramp = re.search(r"^Vdd\s.*?pwl\(\s*\S+\s+\S+\s+(\S+)", text, re.M | re.I)
-    names = ["cloadp", "cadcp", "rocm", "rbr1", "iref", "rref", "rg0"]
+    edge = re.search(r"^Vclk\s.*?pulse\(\s*\S+\s+\S+\s+\{[^}]*\}\s+(\S+)", text, re.M | re.I)
+    names = ["cloadp", "cadcp", "rocm", "rbr1", "iref", "rref", "rg0", "rchop", "rclk", "cclk"]
     absent = [name for name in names if name not in values]
-    if absent or not pulse or not switch or not ramp:
-        raise DatasheetError(f"{path}: no {', '.join(absent) or 'ADC clock, ADC switch or supply ramp'} found")
+    if absent or not pulse or not switch or not ramp or not edge:
+        raise DatasheetError(f"{path}: no {', '.join(absent) or 'ADC clock, ADC switch, supply ramp or CLK'} found")
     clock = pulse[1].split()
     if len(clock) != 7:
         raise DatasheetError(f"{path}: the ADC clock pulse has {len(clock)} values, not 7")
@@ -99,7 +122,13 @@ def board(path):
         "iref_a": spice_number(values["iref"]),
         "iref_shunt_ohm": spice_number(values["rref"]),
         "code_ohm": spice_number(values["rg0"]),
-        "ramp_s": spice_number(ramp[1]),
+        "ramp_s": deck_value(ramp[1], ramp_deck, path),
+        "chop_ohm": spice_number(values["rchop"]),
+        "clk_ohm": spice_number(values["rclk"]),
+        "clk_pin_f": spice_number(values["cclk"]),
+        "clk_edge_s": spice_number(edge[1]),
+        "clk_hz": deck_value("{clk_freq}", chop_deck, path),
+        "clk_duty": deck_value("{clk_duty}", chop_deck, path),
     }
 
 
@@ -300,17 +329,19 @@ def row_cells(row, entry, corners):
     """Each corner's figure of a row, and the note of a mismatch row."""
     if entry is None:
         raise DatasheetError(f"row {row['name']} has no figure in the sign-off run")
-    cells, notes = {}, []
+    cells, sampled = {}, {}
     for corner in corners:
         if corner in entry["statistic"]:
             cells[corner], text = entry["statistic"][corner]
-            notes.append(f"{text} at {corner}")
+            sampled.setdefault(text, []).append(corner)
         elif corner in entry["samples"]:
             values = entry["samples"][corner]
             cells[corner] = worst_sample(values, row)
-            notes.append(f"worst of {len(values)} samples at {corner}")
+            sampled.setdefault(f"worst of {len(values)} samples", []).append(corner)
         elif corner in entry["corners"]:
             cells[corner] = entry["corners"][corner]
+    notes = [f"{text} at {'each corner' if len(places) > 1 and places == corners else words(places)}"
+             for text, places in sampled.items()]
     if row.get("samples"):
         if not cells:
             raise DatasheetError(f"row {row['name']} has no mismatch figure at any corner")
@@ -340,6 +371,8 @@ def source(configuration, row, core):
     if configuration == "blocks":
         return "schematic"
     bench, _, name = row["figure"].partition(".")
+    if bench in BLOCK_BENCHES:
+        return BLOCK_BENCHES[bench]
     if bench == "model":
         return "model" if name.startswith("model_") else f"model against {core}"
     return core
@@ -546,6 +579,11 @@ def conditions_table(conditions, supplies, temperatures):
          f"{conditions['adc_f'] * 1e12:g} pF behind a {conditions['switch_ohm'] / 1e3:g} kohm switch, tracking "
          f"{track:g} us of every {period:g} us and reset to VOCM for the rest"),
         ("G4 to G0", "0 or VDD", f"Through {conditions['code_ohm'] / 1e3:g} kohm, 100 ns edges in transient runs"),
+        ("CHOP and CLK", "0, and CLK still",
+         f"In the rows named chop_, CHOP at VDD and CLK at {conditions['clk_hz'] / 1e3:g} kHz with "
+         f"{100 * conditions['clk_duty']:g}% high, unless the row says otherwise. CHOP through "
+         f"{conditions['chop_ohm'] / 1e3:g} kohm, CLK through {conditions['clk_ohm'] / 1e3:g} kohm into "
+         f"{conditions['clk_pin_f'] * 1e12:g} pF with {conditions['clk_edge_s'] * 1e9:g} ns edges"),
     ]
     lines = ["| Condition | Value | Note |", "|---|---|---|"]
     lines += [f"| {name} | {value} | {note} |" for name, value, note in rows]
@@ -752,7 +790,8 @@ def document(options):
     corners = [corner["name"] for corner in signoff["pga"]["configuration"]["corners"]]
     model = model_data(options.signoff, corners)
     characterisation = characterisation_data(options.characterise, corners)
-    conditions = board(ROOT / "benches" / "environment.inc")
+    conditions = board(ROOT / "benches" / "environment.inc", deck_parameters(ROOT / "benches" / "powerup.sp"),
+                       deck_parameters(ROOT / "benches" / "chop_function.sp"))
     diagram, pins = readme_parts(ROOT / "README.md")
     split = split_ratio(ROOT / "circuits" / "gm_fb.spice")
     try:
@@ -789,8 +828,9 @@ def document(options):
     # ELECTRICAL CHARACTERISTICS
     if core == "extracted core":
         core_bullet = (f"- {core}: the whole amplifier with the drawn core (gm_in, gm_fb, rt_stage, cmfb and the "
-                       "straps between them) from its extraction with parallel fingers merged, and gain_bias as a "
-                       "schematic with estimated wire loads, on the board of the operating conditions.\n")
+                       "straps between them) from its extraction with parallel fingers merged, and gain_bias, the "
+                       "input and feedback choppers, the clock and the ripple loop as schematics with estimated wire "
+                       "loads, on the board of the operating conditions.\n")
     else:
         core_bullet = (f"- {core}: the whole amplifier with every block from its schematic, because the run did not "
                        "simulate the core's extraction, on the board of the operating conditions.\n")
@@ -801,10 +841,11 @@ def document(options):
         "targets are the project's own, and stretch rows gate nothing.\n",
         "The From column says what was simulated, always with ngspice:\n",
         core_bullet + "- extracted cell: one drawn cell from Magic's extraction, alone on a bench with ideal bias.\n"
+        "- clock schematic: the chopping clock's schematic alone, with the loads of its phase lines.\n"
         "- schematic: one block's schematic. These rows read device internals, which an extraction renumbers.\n"
         "- model: the numpy model, whose parameters come from block runs of the schematics at the same corner.\n",
-        "Mismatch rows ran fixed-seed samples at tt only. Their figure is signoff's sigma, or the worst sample, "
-        "and the From column gives the sample count.\n",
+        "Mismatch rows ran fixed-seed samples. Their figure is signoff's sigma, or the worst sample, and the From "
+        "column gives the sample count and the corners.\n",
         characteristics_table(signoff, corners) + "\n",
         "### The model's own figures\n",
         "The model also gives figures that the transistor benches cannot reach in the sign-off's time. Each is "
@@ -897,7 +938,8 @@ def document(options):
         "## Layout\n",
         f"![pga_core]({os.path.relpath(picture, output.parent)})\n",
         "The core cell pga_core holds gm_in, gm_fb, rt_stage and cmfb side by side, with a channel of Metal4 "
-        "tracks above them that joins their pads. gain_bias is not drawn. Areas are signoff's figures in the "
+        "tracks above them that joins their pads. gain_bias, the input and feedback choppers, the clock and the "
+        "ripple loop are not drawn. Areas are signoff's figures in the "
         f"report of signoff/pga_core.toml from {run}, each cell's bounding box with its ThickGateOx margin. The "
         f"blocks take {100 * block_area / core_area:.0f}% of the core, and the channel and the space above the "
         "shorter blocks take the rest.\n",

@@ -12,7 +12,7 @@ from datasheet import DatasheetError  # noqa: E402
 CORNERS = ["tt", "ss_cold", "ss_hot"]
 
 BOARD = """* Board
-Vdd VDD 0 dc {vdd} pwl(0 {vdd*(1-ramp)} 100u {vdd})
+Vdd VDD 0 dc {vdd} pwl(0 {vdd*(1-ramp)} {ramp_time} {vdd})
 Iref IREF 0 dc 5u pwl(0 {5u*(1-ramp)} 100u 5u)
 Rref IREF 0 100meg
 Rocm vocm_src VOCM 1k
@@ -23,7 +23,13 @@ Vadc adc_track_ctl 0 dc {adc_track} pulse({adc_track} {adc_track*(1-adc_clocked)
 Cadcp adc_p 0 2p
 .param adc_switch_ohm=1k
 .model adc_switch sw vt=0.5 vh=0.1 ron={adc_switch_ohm} roff=1e12
+Rchop chop_src CHOP 1k
+Vclk clk_pulse 0 dc 0 pulse(0 {vdd*clk_run} {clk_run > 0 ? 0.25/clk_freq : 1} 20n 20n {clk_duty/clk_freq-20n} 5u)
+Rclk clk_src CLK 1k
+Cclk CLK 0 0.5p
 """
+RAMP_DECK = {"ramp_time": "100u"}
+CHOP_DECK = {"clk_freq": "200k", "clk_duty": "0.5"}
 
 
 def write(path, text):
@@ -47,22 +53,36 @@ def test_a_garbled_spice_number_fails(text):
 
 
 def test_board_values(tmp_path):
-    board = datasheet.board(write(tmp_path / "environment.inc", BOARD))
+    board = datasheet.board(write(tmp_path / "environment.inc", BOARD), RAMP_DECK, CHOP_DECK)
     assert board == pytest.approx({
         "load_f": 10e-12, "adc_f": 2e-12, "switch_ohm": 1e3, "adc_track_s": 25e-6, "adc_period_s": 50e-6,
-        "vocm_ohm": 1e3, "arm_ohm": 350.0, "iref_a": 5e-6, "iref_shunt_ohm": 1e8, "code_ohm": 1e3, "ramp_s": 100e-6})
+        "vocm_ohm": 1e3, "arm_ohm": 350.0, "iref_a": 5e-6, "iref_shunt_ohm": 1e8, "code_ohm": 1e3, "ramp_s": 100e-6,
+        "chop_ohm": 1e3, "clk_ohm": 1e3, "clk_pin_f": 0.5e-12, "clk_edge_s": 20e-9, "clk_hz": 200e3, "clk_duty": 0.5})
 
 
-@pytest.mark.parametrize("removed", ["Cloadp", "Vadc", ".param adc_switch_ohm", "Vdd"])
+@pytest.mark.parametrize("removed", ["Cloadp", "Vadc", ".param adc_switch_ohm", "Vdd", "Vclk", "Rclk"])
 def test_a_board_without_an_element_fails(tmp_path, removed):
     text = "\n".join(line for line in BOARD.splitlines() if not line.startswith(removed))
     with pytest.raises(DatasheetError, match="no "):
-        datasheet.board(write(tmp_path / "environment.inc", text))
+        datasheet.board(write(tmp_path / "environment.inc", text), RAMP_DECK, CHOP_DECK)
+
+
+@pytest.mark.parametrize("ramp_deck, chop_deck", [({}, CHOP_DECK), (RAMP_DECK, {"clk_freq": "200k"})])
+def test_a_board_value_that_no_deck_gives_fails(tmp_path, ramp_deck, chop_deck):
+    with pytest.raises(DatasheetError, match="not a parameter of the deck"):
+        datasheet.board(write(tmp_path / "environment.inc", BOARD), ramp_deck, chop_deck)
 
 
 def test_a_missing_board_fails(tmp_path):
     with pytest.raises(DatasheetError, match="no such file"):
-        datasheet.board(tmp_path / "environment.inc")
+        datasheet.board(tmp_path / "environment.inc", RAMP_DECK, CHOP_DECK)
+
+
+def test_deck_parameters(tmp_path):
+    deck = write(tmp_path / "deck.sp", "Title\n.param code=31 freq=1k\n.param ramp=1 ramp_time=100u\nR1 a b 1k\n")
+    assert datasheet.deck_parameters(deck) == {"code": "31", "freq": "1k", "ramp": "1", "ramp_time": "100u"}
+    with pytest.raises(DatasheetError, match="no such file"):
+        datasheet.deck_parameters(tmp_path / "none.sp")
 
 
 # CONFIGURATIONS
@@ -208,6 +228,7 @@ def test_core_source_follows_the_notes():
     ("pga", {"figure": "model.gain_error_db"}, "model against extracted core"),
     ("pga_core", {"figure": "gm_in_cell.gm_in_us", "cell": "gm_in"}, "extracted cell (gm_in)"),
     ("blocks", {"figure": "rt_block.rt_cm_shift_mv"}, "schematic"),
+    ("pga", {"figure": "chop_clock_block.nonoverlap_min_ns"}, "clock schematic"),
 ])
 def test_sources(configuration, row, expected):
     assert datasheet.source(configuration, row, "extracted core") == expected
@@ -297,6 +318,15 @@ def test_row_cells(tmp_path):
     assert cells == {"tt": 41.0, "ss_cold": 42.0}
     with pytest.raises(DatasheetError, match="no figure at ss_hot"):
         datasheet.row_cells({"name": "gain_top", "min": 38}, entries["gain_top"], CORNERS)
+
+
+def test_row_cells_name_the_corners_of_their_samples():
+    entry = {"corners": {}, "statistic": {}, "samples": {corner: [1.0, 0.5] for corner in CORNERS}}
+    row = {"name": "held", "max": 3, "samples": 2}
+    assert datasheet.row_cells(row, entry, CORNERS)[1] == ["worst of 2 samples at each corner"]
+    del entry["samples"]["ss_cold"]
+    assert datasheet.row_cells(row, entry, CORNERS) == ({"tt": 1.0, "ss_hot": 1.0},
+                                                         ["worst of 2 samples at tt and ss_hot"])
     with pytest.raises(DatasheetError, match="no figure in the sign-off run"):
         datasheet.row_cells({"name": "bandwidth", "min": 10}, None, CORNERS)
 
@@ -460,12 +490,13 @@ def test_mismatch_table():
 
 
 def test_conditions_table(tmp_path):
-    table = datasheet.conditions_table(datasheet.board(write(tmp_path / "environment.inc", BOARD)), [3.0, 3.6],
-                                       [-40, 125])
+    table = datasheet.conditions_table(datasheet.board(write(tmp_path / "environment.inc", BOARD), RAMP_DECK,
+                                                       CHOP_DECK), [3.0, 3.6], [-40, 125])
     assert "| Supply, VDD | 3.0 to 3.6 V |" in table
     assert "| Temperature | -40 to 125 C |" in table
     assert "2 pF behind a 1 kohm switch, tracking 25 us of every 50 us" in table
     assert "175 ohm at each input" in table
+    assert "CLK at 200 kHz with 50% high" in table and "into 0.5 pF with 20 ns edges" in table
 
 
 def signoff_fixture():
