@@ -77,14 +77,17 @@ def deck_parameters(path):
     return dict(re.findall(r"(\w+)\s*=\s*(\S+)", " ".join(lines)))
 
 
+def deck_number(parameters, name, where):
+    """A deck's .param value as a number."""
+    if name not in parameters:
+        raise DatasheetError(f"{where}: {name} is not a parameter of the deck")
+    return spice_number(parameters[name])
+
+
 def deck_value(text, parameters, where):
     """A board value as a number, or the deck parameter that it names in braces."""
     match = re.fullmatch(r"\{(\w+)\}", text.strip())
-    if match:
-        if match[1] not in parameters:
-            raise DatasheetError(f"{where}: {text} is not a parameter of the deck")
-        text = parameters[match[1]]
-    return spice_number(text)
+    return deck_number(parameters, match[1], where) if match else spice_number(text)
 
 
 def board(path, ramp_deck, chop_deck):
@@ -127,8 +130,8 @@ def board(path, ramp_deck, chop_deck):
         "clk_ohm": spice_number(values["rclk"]),
         "clk_pin_f": spice_number(values["cclk"]),
         "clk_edge_s": spice_number(edge[1]),
-        "clk_hz": deck_value("{clk_freq}", chop_deck, path),
-        "clk_duty": deck_value("{clk_duty}", chop_deck, path),
+        "clk_hz": deck_number(chop_deck, "clk_freq", path),
+        "clk_duty": deck_number(chop_deck, "clk_duty", path),
     }
 
 

@@ -318,6 +318,8 @@ def test_row_cells(tmp_path):
     assert cells == {"tt": 41.0, "ss_cold": 42.0}
     with pytest.raises(DatasheetError, match="no figure at ss_hot"):
         datasheet.row_cells({"name": "gain_top", "min": 38}, entries["gain_top"], CORNERS)
+    with pytest.raises(DatasheetError, match="no figure in the sign-off run"):
+        datasheet.row_cells({"name": "bandwidth", "min": 10}, None, CORNERS)
 
 
 def test_row_cells_name_the_corners_of_their_samples():
@@ -327,8 +329,6 @@ def test_row_cells_name_the_corners_of_their_samples():
     del entry["samples"]["ss_cold"]
     assert datasheet.row_cells(row, entry, CORNERS) == ({"tt": 1.0, "ss_hot": 1.0},
                                                          ["worst of 2 samples at tt and ss_hot"])
-    with pytest.raises(DatasheetError, match="no figure in the sign-off run"):
-        datasheet.row_cells({"name": "bandwidth", "min": 10}, None, CORNERS)
 
 
 # MEASURES
